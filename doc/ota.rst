@@ -1,0 +1,192 @@
+OTA
+===
+
+The OTA is a three-stage amplifier with one Miller capacitor and a nulling
+resistor, after Single Miller Capacitor Frequency Compensation with Nulling
+Resistor for Three-Stage Amplifiers (Sections II and III). Both integrators of
+the biquad use the same cell, ``xschem/ota.sch``. Its inputs sit at ``vgnd``
+(about 0.35 V) and its output at ``vcm`` plus the signal.
+
+Topology
+--------
+
+- Stage 1 is a folded cascode. The pfet_01v8 pair (M1 at ``inp``, M2 at
+  ``inm``) has its body on the tail, which saves the body effect that the
+  headroom at ss, -40 C and 1.62 V cannot afford. It folds into NMOS sinks
+  (MN1, MN2) and cascodes (MC1, MC2), and a low-voltage PMOS cascode mirror
+  (MP1, MP2, MPC1, MPC2) gives the single-ended output ``o1``.
+- Stage 2 is the common-source MS2 with the PMOS load ML2. The diode MD2 in
+  parallel sets Ro2 to about 20 kOhm, which damps the output pole pair, and it
+  fixes ``o2`` at one gate-source voltage.
+- Stage 3 is MS3 into the 1:4 PMOS mirror MM3/MO3, which sources current into
+  ``out``. The feedforward device MF sinks current from ``out`` and shares its
+  gate ``o1`` with MS2.
+- Cc (CC, a 30 um square cap_mim_m3_1) in series with Rc (RC, res_high_po)
+  runs from ``o1`` to ``out``. The MIM bottom plate is on the resistor side so
+  that its parasitic does not load ``o1``.
+
+Every NMOS gated by ``o1`` or ``o2`` has L = 0.5 um and the same current
+density, so the size ratios set the quiescent currents. MS3 is twice MD2 and
+MF is 1.96 times MS2, which gives 24 uA in the output branch at
+tt_027C_1v80. MS3 and MF run at nearly the same current density, so gm3
+(through the mirror) is within 3 % of gmf at every corner.
+
+Bias and power-down
+-------------------
+
+The bias block draws 5 uA out of ``ib`` through the diode MPB, whose gate line
+feeds the tail, the stage-2 load and the cascode bias branches. MB1 drives
+4.75 uA through RB1 into the diode MNB, which gives ``vbn`` for the sinks and,
+43 kOhm higher, ``vbc`` for the NMOS cascodes. MB2 sinks 2.5 uA from the diode
+MPD through RB2 (139 kOhm), which places ``vbpc`` so that the stage-1 mirror
+has about 0.28 V across it. ``ib`` sits at 0.44 V at ss_n40C_1v62, above the
+0.3 V compliance of the bias block's sink.
+
+With ``en`` low and ``en_b`` high, KP1 to KP4 pull ``ib``, ``vbpc``, ``m`` and
+``g3`` to ``vdd``, and KN1 to KN3 pull ``vbn``, ``o1`` and ``o2`` to ``vss``.
+``vbc`` and ``xpc`` follow through RB1 and RB2. Every supply path then holds a
+pfet_01v8 or nfet_01v8 with Vgs = 0. The cell holds no tie to ``vcm``.
+
+Ports
+-----
+
+=======  =====  ================================================
+Port     Dir    Function
+=======  =====  ================================================
+vdd      in     supply
+vss      in     ground
+inp      in     non-inverting input, at vgnd
+inm      in     inverting input
+out      out    output
+ib       in     5 uA drawn out of the pin by the bias block
+en       in     1 runs the OTA
+en_b     in     complement of en
+=======  =====  ================================================
+
+Sizes
+-----
+
+========  ===========  ======  ===================================================
+Device    W/L (um)     nf      Reason
+========  ===========  ======  ===================================================
+M1, M2    150/0.8      10      120 um^2 per device for offset, W/L 190 for headroom
+MT        8.4/0.5      1       tail, 1.4 times MPB
+MN1, MN2  16/8         1       4.6 uA sinks, 128 um^2 for offset, Vdsat 0.13 V
+MC1, MC2  4/0.5        1       1.5 uA cascodes, short L for fast fold nodes
+MP1, MP2  4/3          1       small mirror, its pole stays near 15 MHz
+MPC1, 2   5/0.5        1       half the density of MPD
+ML2       19.2/0.5     1       14 uA stage-2 load
+MS2       4.5/0.5      1       gm2, density of MF
+MD2       1.1/0.5      1       sets Ro2, half of MS3
+MS3       2.2/0.5      1       stage-3 driver
+MM3       3.3/0.35     1       mirror diode, short L for a fast gate node
+MO3       13.2/0.35    1       four times MM3, output source
+MF        8.8/0.5      1       gmf
+MPB       6/0.5        1       ib diode
+MB1       5.7/0.5      1       vbn and vbc branch
+MNB       16/8         1       copy of the sinks
+MB2       8.4/8        1       vbpc branch
+MPD       10/0.5       1       vbpc diode
+CC        30 x 30      1       1.82 pF, GBW 4.6 MHz
+RC        1.41 x 16.7  1       4.13 kOhm, gmf Rc at least 1.1 at every corner
+RB1       0.35 x 42    1       43 kOhm, fold nodes near 0.2 V
+RB2       0.35 x 139   1       139 kOhm, 0.28 V across MP1 and MP2
+K*        0.42/0.5     1       clamps
+========  ===========  ======  ===================================================
+
+Every internal net carries a 3 fF ``Cwire_*`` capacitor, which is about 30 um
+of route at 0.1 fF/um.
+
+Results
+-------
+
+All figures are from the schematic netlist with its wire estimates. The loop,
+settling, wake and swing benches are in ``benches/ota/``, and each was run with
+``signoff sim`` as the simulator driver at the corner named in the column.
+The four loop cases are the first integrator in phase 1 (CA 2.25 pF feedback,
+C1 and C2 on ``inm``, 0.6 pF at ``out``), the second integrator in phase 2 (CB
+and C4 as feedback, C3 on ``inm``, 10.5 pF), a follower with 0.3 pF and a
+follower with 10 pF. C4 has its bottom plate on ``vout`` in phase 2, so it
+counts as feedback and the second integrator's feedback factor is about 0.73.
+
+=====================================  ==============  ==============  ==============  ========
+Figure                                 tt_027C_1v80    ss_n40C_1v62    ff_125C_1v98    Bench
+=====================================  ==============  ==============  ==============  ========
+Phase margin, integrator 1 (deg)       83.8            87.5            78.8            loop
+Gain margin, integrator 1 (dB)         28.4            26.2            32.3            loop
+Phase margin, integrator 2 (deg)       75.9            79.9            69.8            loop
+Gain margin, integrator 2 (dB)         21.7            22.6            19.0            loop
+Phase margin, follower 0.3 pF (deg)    83.1            87.5            77.3            loop
+Gain margin, follower 0.3 pF (dB)      22.4            20.1            26.5            loop
+Phase margin, follower 10 pF (deg)     73.4            78.2            66.1            loop
+Gain margin, follower 10 pF (dB)       19.5            20.2            17.1            loop
+Unity-gain frequency, integrator 2     4.59 MHz        4.68 MHz        4.83 MHz        loop
+Loop gain at 1 Hz, integrator 2 (dB)   120.3           123.2           115.5           loop
+Loop gain at vcm - 0.5 V (dB)          119.4           121.9           114.9           swing
+Loop gain at vcm + 0.5 V (dB)          118.1           120.6           113.4           swing
+Follower 0.5 V rise to 1 mV (us)       0.42            0.45            0.38            settle
+Follower 0.5 V fall to 1 mV (us)       0.36            0.37            0.33            settle
+Same with 10 pF, rise / fall (us)      0.41 / 0.37     0.45 / 0.38     0.37 / 0.33     settle
+Integrator 2 step to 0.1 % (us)        0.23            0.27            0.17            settle
+Supply current, follower (uA)          65.2            63.9            66.6            wake
+Power-down current (uA)                0.0002          0.0002          0.0010          wake
+Restart to 1 mV, vgnd recovering (us)  1.34            1.28            1.37            wake
+Restart to 1 mV, vgnd held (us)        1.01            0.98            1.05            wake
+=====================================  ==============  ==============  ==============  ========
+
+- The supply current includes the 5 uA of the ``ib`` branch. The power-down
+  figure includes 0.2 nA through the bench's 10 GOhm on ``ib``.
+- The restart starts at ``en`` rising with ``out`` tied at ``vcm``. The
+  ``vgnd`` model recovers with a 0.2 us time constant and takes about 1.2 us
+  to come within 1 mV, so the first restart row is mostly that recovery.
+- The offset bench (``benches/ota/offset.sp``, a follower) gives a sigma of
+  1.14 mV over 20 mismatch samples at tt_027C_1v80. The same 20 samples of the
+  loop bench keep every phase margin above 68 deg and every gain margin above
+  17 dB.
+- The loop bench was also run with ``vgnd`` at 0.28, 0.42 and 0.45 V at
+  ss_n40C_1v62 and ff_125C_1v98. No phase margin moved by more than 1 deg
+  and no gain margin by more than 1.2 dB, and the unity-gain frequency stayed
+  at 4.49 MHz or more.
+
+Design relations
+----------------
+
+``python3 -m coquill.design ota --corner NAME`` reads an operating point of
+the schematic in the second integrator's DC condition and applies the
+reference paper's relations (Section II A, equations 3 and 4). The loads come
+from the capacitor set, and each case scales gm1 by its feedback factor.
+
+================  ==============  ==============  ==============
+Value             tt_027C_1v80    ss_n40C_1v62    ff_125C_1v98
+================  ==============  ==============  ==============
+gm1               55.3 uS         61.8 uS         53.4 uS
+gm2               175 uS          190 uS          155 uS
+gm3               366 uS          414 uS          319 uS
+gmf               375 uS          423 uS          320 uS
+Ro2               19.5 kOhm       16.8 kOhm       23.2 kOhm
+Co2               24.7 fF         26.0 fF         23.3 fF
+Cc                1.82 pF         2.04 pF         1.61 pF
+Rc                4.13 kOhm       4.66 kOhm       3.55 kOhm
+gmf Rc            1.55            1.97            1.14
+GBW = gm1/Cc      4.84 MHz        4.82 MHz        5.28 MHz
+1/(Co2 Ro2)       330 MHz         364 MHz         294 MHz
+zeta, 0.3 pF      0.35            0.36            0.35
+zeta, 10 pF       2.04            2.08            2.01
+================  ==============  ==============  ==============
+
+The relation puts the follower with 10 pF at 83 to 86 deg, 7 to 17 deg above
+the loop bench. The difference is the stage-1 mirror's doublet and the
+fold-node poles, which the relation leaves out.
+
+Limits and open points
+----------------------
+
+- The inner Miller loop (stage 2, the stage-3 mirror, Rc and Cc) oscillates
+  near 270 MHz with a 0.3 pF load if Ro2 is raised by about 1.5 times, and a
+  Tian loop gain does not show it. The settling bench steps a 0.3 pF follower
+  at every corner to catch it.
+- At ss with 125 C (a crossing outside the three corners) the unity-gain
+  frequency of the second integrator is 3.84 MHz. Settling there has not been
+  run.
+- At wake-up ``out`` rises towards ``vdd`` for about 0.25 us while ``vbn``
+  charges about 2.5 pF of sink gates, and then slews down to ``vgnd``.
