@@ -10,7 +10,7 @@ TYPICAL := tt_027C_1v80
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlists filter-typical check pytest loop-aim signoff clean
+.PHONY: all build netlists filter-typical offset-long check pytest loop-aim signoff clean
 
 all: filter-typical
 
@@ -28,13 +28,19 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 filter-typical: build
 	signoff sim $(SIGNOFF_CONFIG) filter --corner $(TYPICAL)
 
+# LONG RUNS
+# The offset row's 30 samples take about 6 CPU hours, beyond the CI run.
+offset-long: build
+	signoff sim long/offset.toml offset --corner $(TYPICAL)
+
 # TESTS AND SIGN-OFF
-check: pytest seq-test schematics-check loop-aim signoff
+check: pytest seq-test schematics-check signoff
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# The loop margins against the design aim, which is above the limits
+# The loop margins against the design aim, which is above the limits. The
+# sign-off runs it too, on a clean copy and with the planted Rc fault.
 loop-aim: netlists
 	$(PYTHON) -m coquill.loopaim
 

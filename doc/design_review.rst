@@ -124,8 +124,11 @@ First review
    * - M5
      - The CPU time of the CI run was underestimated.
      - minor
-     - Bench budgets raised. Each bench has its own time limit.
-     - ``.ci/run`` time on 8 cores.
+     - Each bench has its own time limit. A simulated microsecond of the
+       whole macro costs about 5 s of ngspice, so the offset row's 30
+       samples run outside CI (``make offset-long``) and the row stays open.
+     - ``.ci/run`` time on 8 cores. The failure note on sequencer upsets
+       gives the cost of each simulator setting tried.
 
 Second review
 -------------
@@ -147,13 +150,18 @@ Second review
      - The output plate reconnects first through a weak series string of
        switches (``hv``) for one cycle, so the OTA slews while its inverting
        input stays above ground. The main switch (``hm``) closes at RUN.
-     - ``wake`` runs at vcm + 0.5 V and vcm - 0.5 V and reports the worse.
+     - ``wake`` (vcm + 0.5 V) holds the locked row wake_time, and
+       ``wake_neg`` (vcm - 0.5 V) holds the project's row
+       wake_time_below_mid to the same limit.
    * - S2
      - After CLEAR the output enters RUN at vgnd, and ``ready`` rose two
        cycles later, about 100 us before the output had settled.
      - serious
      - After CLEAR, ``ready`` waits 80 cycles (160 us).
-     - RTL testbench.
+     - RTL and gate-level testbench (``make seq-test``). ``filter`` prints
+       ``t_ready_us`` on transistors. ``offset`` prints the output error at
+       the first ``ready`` (``ready_error_mv``), but its runs are cut short
+       in CI.
    * - S3
      - A short ``en`` pulse that the clock sampled ran WAKE and RELEASE with
        the bias already off, reconnecting held capacitors to unpowered

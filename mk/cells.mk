@@ -20,3 +20,14 @@ build/generated/caparray.sch: scripts/make_caparray.py
 build/generated/clkgen.sch: scripts/make_clkgen.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/make_clkgen.py > $@
+
+# BENCH CLOCK
+.PHONY: bench-clock
+bench-clock:
+	$(PYTHON) scripts/make_clock.py --output benches/clock.inc
+
+schematics-check: build/generated/clock.inc
+build/generated/clock.inc: scripts/make_clock.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/make_clock.py --output $@
+	cmp $@ benches/clock.inc

@@ -1,0 +1,46 @@
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from coquill.wake import crossings, read_wrdata
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plots the output around a wake from wake bench records.")
+    parser.add_argument("records", nargs="+", metavar="LABEL=FILE")
+    parser.add_argument("--title", required=True, help="names the run that made the records")
+    parser.add_argument("--output", required=True)
+    options = parser.parse_args()
+
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for text in options.records:
+        label, path = text.split("=", 1)
+        time, vectors = read_wrdata(path, {"vout": "vout", "en": "en", "clk": "clk"})
+        wake = crossings(time, vectors["en"], rising=True)[-1]
+        readings = crossings(time, vectors["clk"], rising=False)
+        before = readings[readings < crossings(time, vectors["en"], rising=False)[-1]][-1]
+        reference = np.interp(before, time, vectors["vout"])
+        after = readings[readings > wake]
+        error = 1e3 * (np.interp(after, time, vectors["vout"]) - reference)
+        axis.plot(1e6 * (after - wake), error, "o-", markersize=3, label=label)
+    axis.axhspan(-5, 5, color="0.9", label="5 mV band")
+    axis.set_ylim(-60, 60)
+    axis.set_xlabel("time after en rises (us)")
+    axis.set_ylabel("error at ADC sampling (mV)")
+    axis.set_title(options.title, fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(options.output)
+
+
+if __name__ == "__main__":
+    main()
