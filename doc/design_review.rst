@@ -152,7 +152,9 @@ Second review
        input stays above ground. The main switch (``hm``) closes at RUN.
      - ``wake`` (vcm + 0.5 V) holds the locked row wake_time, and
        ``wake_neg`` (vcm - 0.5 V) holds the project's row
-       wake_time_below_mid to the same limit.
+       wake_time_below_mid to the same limit. Still open above mid-supply:
+       the CI run lost 26 mV (tt) and 172 mV (ff) at reconnection, and
+       wake_time is pending.
    * - S2
      - After CLEAR the output enters RUN at vgnd, and ``ready`` rose two
        cycles later, about 100 us before the output had settled.

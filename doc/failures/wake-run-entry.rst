@@ -1,20 +1,32 @@
-Output back at vgnd for two periods after RELEASE (open)
-========================================================
+Charge lost when the held capacitors reconnect (open)
+=====================================================
 
-In the whole ``signoff run`` of 2026-12-25, every wake bench run reconnected
-the held capacitors cleanly in RELEASE: at tt the reading at the end of
-RELEASE was 3.0 mV (input below mid-supply) from the value held before
-power-down. The next two readings, after RUN was entered, were at ``vgnd``
-(about -50 mV and -1050 mV from the held values), as if the followers had
-closed again, and from the fifth period on the output was back near its held
-value with an error that decayed with the filter's own time constant. After
-20 us the error was still 8.9 mV (below mid-supply) and -14.4 mV (above it),
-so ``coquill.wake`` reported "never settled" and the wake rows have no figure
-(``doc/wake_tt.png``). The run that used the falling-edge clock showed the
-same pattern.
+In the ``signoff run`` that ``.ci/run`` made of commit a2fbbaf (2026-12-25),
+the filter had settled to within 0.2 mV before power-down at tt and ff, and
+the readings after the wake were, relative to the held value:
 
-The RTL and gate-level testbenches show RELEASE followed by RUN, with
-``follow`` low. The same run showed the whole-macro simulation still upsets
-the sequencer's counter (``ready`` at 110 us, 122 us and 178 us instead of
-168 us at tt, ss and ff), so the cause is not known yet. The next step is a
-wake run that writes the sequencer's state bits and ``fol`` around RUN entry.
+=================  =======================  ==========================
+Run                First reading after      Reading 20 us after the
+                   RELEASE                  wake
+=================  =======================  ==========================
+tt, vcm + 0.5 V    -26 mV                   -5.3 mV (not settled)
+ff, vcm + 0.5 V    -172 mV                  -54 mV (not settled)
+ss, vcm + 0.5 V    +3.1 mV                  +3.3 mV (6.73 us)
+tt, vcm - 0.5 V    +0.1 mV                  -0.2 mV (5.60 us)
+=================  =======================  ==========================
+
+With the input above mid-supply the integrators lose charge when the plates
+reconnect, most at ff, 1.98 V and 125 C. This is the failing case of the
+second review (case 1): the weak reconnection first does not yet keep the
+charge at that corner. The error then decays with the filter's own time
+constant, so the wake row misses. The fix is not found yet. The next steps
+are a wake run that writes ``a1``, ``a2`` and the plate nodes through RELEASE
+at ff, and then a longer or weaker first reconnection.
+
+Two earlier whole runs, which powered down at 240.5 us, also showed the
+output back at ``vgnd`` for two periods after RUN entry at tt, as if the
+followers had closed again. The CI run did not show it. The RTL and
+gate-level testbenches show RELEASE followed by RUN with ``follow`` low, and
+the whole-macro simulation is known to upset the sequencer's counter (see the
+note on sequencer upsets), so we take that pattern as a simulation upset, not
+yet proven.

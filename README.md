@@ -35,8 +35,8 @@ failure met so far has a short note in `doc/failures/`.
 ## Results
 
 All figures below come from the schematic (no layout is extracted yet), in
-the whole `signoff run signoff/coquill.toml` of 2026-12-25, except where a
-row says otherwise. The macro is simulated whole, with the sequencer as the
+the `signoff run signoff/coquill.toml` that `.ci/run` made of commit a2fbbaf
+on 2026-12-25. The macro is simulated whole, with the sequencer as the
 kit's cell transistors. `signoff/pending` lists every row that is not met.
 
 | Figure | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
@@ -48,18 +48,18 @@ kit's cell transistors. `signoff/pending` lists every row that is not met.
 | gain margin, integrators 1 / 2 (dB) | 8 | 33.4 / 22.6 | 37.0 / 20.4 | 35.7 / 20.2 |
 | phase margin, followers 1 / 2 (deg) | 50 | 82.3 / 73.0 | 85.7 / 77.0 | 77.1 / 66.3 |
 | gain margin, followers 1 / 2 (dB) | 8 | 30.0 / 18.9 | 30.6 / 19.0 | 31.9 / 16.9 |
-| power-down current (uA), bench printout | 2 at ff | 0.06 | 0.04 | 0.21 |
-| wake-up time (us) | 20 | not settled | not settled | not settled |
+| power-down current (uA), bench printout | 2 at ff | 0.05 | 0.04 | 0.21 |
+| wake-up time, input vcm + 0.5 V (us) | 20 | not settled (-5.3 mV at 20 us) | 6.73 | not settled (-54 mV at 20 us) |
+| wake-up time, input vcm - 0.5 V (us) | 20 | 5.60 | | |
 | output offset sigma (mV) | 5 | not run | | |
 
 The power-down currents are the wake deck's printout. The row itself has no
-figure, because that run's wake time was not measured (see
-`doc/failures/wake-run-entry.rst`). The first wake run, with a shorter
-settling time and the input below mid-supply, measured 6.0 us at
-tt_027C_1v80 (`signoff sim signoff/coquill.toml wake_neg --corner
-tt_027C_1v80`, before the failure note on the wake bench's settling). The
-planted Rc fault is caught by the design-aim check of the loop margins, and
-the model, logic and flow rows are not built yet.
+figure, because the ff run's wake time was not measured. With the input above
+mid-supply, the held capacitors lose charge when they reconnect: the first
+reading after RELEASE is 26 mV (tt) and 172 mV (ff) below the held value,
+and it recovers too slowly (see `doc/failures/wake-run-entry.rst`). The
+planted Rc fault is caught by the design-aim check of the loop margins. The
+model, logic and flow rows are not built yet.
 
 ![wake at tt](doc/wake_tt.png)
 
