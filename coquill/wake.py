@@ -94,7 +94,8 @@ def crossings(time, signal, rising):
 
 # WAKE TIME
 
-def measure(time, vout, en, clk, band=BAND_MV * 1e-3):
+def readings_after_wake(time, vout, en, clk):
+    """(wake, reading times, reference, errors) of the first wake after a power-down."""
     falls = crossings(time, en, rising=False)
     if not falls.size:
         raise WakeError("en never falls")
@@ -117,8 +118,11 @@ def measure(time, vout, en, clk, band=BAND_MV * 1e-3):
     after = readings[(readings > wake) & (readings <= end)]
     if not after.size:
         raise WakeError("no reading after en rises")
+    return wake, after, reference, np.interp(after, time, vout) - reference
 
-    error = np.interp(after, time, vout) - reference
+
+def measure(time, vout, en, clk, band=BAND_MV * 1e-3):
+    wake, after, reference, error = readings_after_wake(time, vout, en, clk)
     outside = np.abs(error) >= band
     if outside[-1]:
         raise WakeError(f"never settled: the last reading is {error[-1] * 1e3:.3f} mV from the reference")

@@ -8,9 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
-
-from coquill.wake import crossings, read_wrdata
+from coquill.wake import read_wrdata, readings_after_wake
 
 
 def main():
@@ -24,13 +22,8 @@ def main():
     for text in options.records:
         label, path = text.split("=", 1)
         time, vectors = read_wrdata(path, {"vout": "vout", "en": "en", "clk": "clk"})
-        wake = crossings(time, vectors["en"], rising=True)[-1]
-        readings = crossings(time, vectors["clk"], rising=False)
-        before = readings[readings < crossings(time, vectors["en"], rising=False)[-1]][-1]
-        reference = np.interp(before, time, vectors["vout"])
-        after = readings[readings > wake]
-        error = 1e3 * (np.interp(after, time, vectors["vout"]) - reference)
-        axis.plot(1e6 * (after - wake), error, "o-", markersize=3, label=label)
+        wake, after, _, error = readings_after_wake(time, vectors["vout"], vectors["en"], vectors["clk"])
+        axis.plot(1e6 * (after - wake), 1e3 * error, "o-", markersize=3, label=label)
     axis.axhspan(-5, 5, color="0.9", label="5 mV band")
     axis.set_ylim(-60, 60)
     axis.set_xlabel("time after en rises (us)")
