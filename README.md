@@ -69,7 +69,7 @@ Both commands need the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`),
 xschem, Yosys, Icarus Verilog, ngspice and the `signoff` command.
 
     make          # builds every netlist from source, runs the whole filter at tt_027C_1v80
-    make check    # pytest, sequencer testbenches, generated-schematic check, loop aim, signoff run
+    make check    # pytest, sequencer testbenches, generated-file checks, signoff run (its fault check runs the loop aim)
 
 `signoff` is the project's sign-off tool, and the project needs it to build
 its verdict. `make check` ends with `signoff run signoff/coquill.toml`, whose
