@@ -1,32 +1,42 @@
-Coquill offset bench: output offset from CLEAR with the input at mid-supply
+Coquill offset bench: output offset with the input at mid-supply, one mismatch sample
 .include ../spice/coquill.spice
+.include held.inc
+.include sources.inc
 
-* SOURCES
-vsup vdd 0 {vdd}
-vcm_src vcm_s 0 {vdd/2}
-rcm vcm_s vcm 500
+* The sequencer stays in RUN throughout, so its outputs are held by a tie cell.
 vin_src vin_s 0 {vdd/2}
 rin vin_s vin 1k
-* Clock with dense breakpoints in its edges, written by scripts/make_clock.py
-.include clock.inc
-vrst rst_n 0 pwl(0 0 1.5u 0 1.505u {vdd})
-ven en 0 pwl(0 0 2.5u 0 2.505u {vdd})
-bref vdd ibias i={10u*(1+tanh(40*(v(bias_on)-vdd/2)))/2}
-rref vdd ibias 10meg
+xdut vdd 0 vin vout vcm ibias bias_on clk coquill_run
 
-* MACRO AND LOAD
-xdut vdd 0 vin vout vcm ibias bias_on clk en rst_n ready coquill
-cload vout 0 10p
+* SETTLED START
+* For the operating point only, each virtual ground gets a bench-only DC path
+* from its output, shifted by vcm - vgnd, so that the point is the held state
+* without offset. The paths open 2 ns after the start, and the filter settles
+* to its own offset with its 22 us time constant.
+bdc1 dc1 0 v={v(xdut.xcore.v1) - v(vcm) + v(xdut.xcore.vgnd)}
+sdc1 dc1 xdut.xcore.a1 dcctl 0 dcpath
+bdc2 dc2 0 v={v(vout) - v(vcm) + v(xdut.xcore.vgnd)}
+sdc2 dc2 xdut.xcore.a2 dcctl 0 dcpath
+vdcctl dcctl 0 pwl(0 1 1n 1 2n 0)
+.model dcpath sw vt=0.5 vh=0 ron=1k roff=1e15
 bdiff vdiff 0 v={v(vout)-v(vcm)}
 
 .control
-save vdd vout vcm vdiff ready
-tran 200n 180u
-let half = 0.5*v(vdd)[0]
-meas tran ready_error find v(vdiff) when v(ready)=$&half rise=1
-meas tran vdiff_avg avg v(vdiff) from=170u to=180u
-let offset_mv = vdiff_avg*1e3
-let ready_error_mv = ready_error*1e3
-print offset_mv ready_error_mv
+save vdiff
+tran 200n 100u
+rusage all
+
+* ADC READINGS
+* The output is read just before each falling clock edge over the last five
+* periods.
+let readings = 0
+foreach at 90.99u 92.99u 94.99u 96.99u 98.99u
+  meas tran reading find v(vdiff) at=$at
+  let readings = readings + reading
+end
+meas tran early find v(vdiff) at=80.99u
+let offset_mv = readings/5*1e3
+let drift_mv = (reading - early)*1e3
+print offset_mv drift_mv
 .endc
 .end

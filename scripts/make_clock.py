@@ -27,7 +27,7 @@ def clock_line():
     points = [(0.0, 0.0)] + ramp(0.0, True) + [(EDGE_NS, 1.0), (half, 1.0)]
     points += ramp(half, False) + [(half + EDGE_NS, 0.0), (PERIOD_NS, 0.0)]
     fields = " ".join(f"{time:g}n {{vdd*{share:.3f}}}" for time, share in points)
-    return f"vclk clk 0 pwl({fields}) r=0"
+    return f"vclk clk_s 0 pwl({fields}) r=0"
 
 
 def main():
