@@ -1,10 +1,24 @@
 import argparse
 import re
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 SUPPLIES = ("vdd", "vss")
+KIT_PREFIX = "sky130_fd_sc_hd__"
+COPY_PREFIX = "coquill_sc_"
+
+# JUNCTIONS AND WIRE LOADS
+# Diffusion as the kit's xschem symbols draw it for nf=1, 0.29 um each side
+# of the gate. Inside a cell, a node is taken as about 2 um of local
+# interconnect that the junctions leave out. A net between cells is taken as
+# 10 um of route plus 5 um for each pin, at the 0.1 fF/um of the other blocks.
+DIFFUSION_UM = Decimal("0.29")
+INTERNAL_WIRE_FF = Decimal("0.2")
+NET_WIRE_BASE_FF = Decimal("1")
+NET_WIRE_PIN_FF = Decimal("0.5")
+MICRO = Decimal("1e-6")
 
 
 class NetlistError(Exception):
@@ -13,21 +27,82 @@ class NetlistError(Exception):
 
 # KIT VIEWS
 
-def read_subckt_pins(path):
-    pins = {}
-    current = None
+def spice_lines(path):
+    pending = None
     with open(path) as handle:
-        for line in handle:
+        for number, line in enumerate(handle, 1):
             fields = line.split()
-            if current is not None and fields and fields[0] == "+":
-                current.extend(fields[1:])
+            if fields and fields[0].startswith("+"):
+                if pending is not None:
+                    pending[1].extend(([fields[0][1:]] if fields[0] != "+" else []) + fields[1:])
                 continue
+            if pending is not None:
+                yield pending
+                pending = None
+            if fields and not fields[0].startswith("*"):
+                pending = (number, fields)
+    if pending is not None:
+        yield pending
+
+
+class KitCell:
+    def __init__(self, name, pins, origin):
+        self.name = name
+        self.pins = pins
+        self.origin = origin
+        self.devices = []
+
+
+def read_cells(path):
+    cells = {}
+    current = None
+    for number, fields in spice_lines(path):
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if len(fields) < 2:
+                raise NetlistError(f"{path}:{number}: .subckt without a name")
+            if fields[1] in cells:
+                raise NetlistError(f"{path}:{number}: {fields[1]} is defined twice")
+            current = cells[fields[1]] = KitCell(fields[1], fields[2:], f"{path}:{number}")
+        elif keyword == ".ends":
             current = None
-            if len(fields) >= 2 and fields[0].lower() == ".subckt":
-                current = pins[fields[1]] = fields[2:]
-    if not pins:
+        elif current is not None:
+            current.devices.append((number, fields))
+    if not cells:
         raise NetlistError(f"{path}: no .subckt line")
-    return pins
+    return cells
+
+
+def read_subckt_pins(path):
+    return {name: cell.pins for name, cell in read_cells(path).items()}
+
+
+def read_models(path, models=None, seen=None):
+    models = {} if models is None else models
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return models
+    seen.add(path)
+    for number, fields in spice_lines(path):
+        keyword = fields[0].lower()
+        if keyword in (".include", ".inc") or (keyword == ".lib" and len(fields) >= 3):
+            if len(fields) < 2:
+                raise NetlistError(f"{path}:{number}: {keyword} without a file")
+            target = path.parent / fields[1].strip("\"'")
+            if not target.is_file():
+                raise NetlistError(f"{path}:{number}: included file {target} does not exist")
+            read_models(target, models, seen)
+        elif keyword == ".subckt" and len(fields) >= 2:
+            ports = []
+            for field in fields[2:]:
+                if "=" in field or field.lower() == "params:":
+                    break
+                ports.append(field)
+            models[fields[1]] = len(ports)
+        elif keyword == ".model" and len(fields) >= 2:
+            models[fields[1]] = None
+    return models
 
 
 def read_liberty_directions(path, cells):
@@ -294,13 +369,86 @@ def resolve_aliases(module):
     return find
 
 
+# CELL COPIES
+
+def copy_name(cell):
+    return COPY_PREFIX + (cell[len(KIT_PREFIX):] if cell.startswith(KIT_PREFIX) else cell)
+
+
+def micrometres(value, where):
+    found = re.fullmatch(r"(\d+(?:\.\d*)?(?:[eE][+-]?\d+)?)u", value)
+    if not found:
+        raise NetlistError(f"{where}: size {value!r} is not a number with the kit's u suffix")
+    return (Decimal(found.group(1)) * MICRO).normalize()
+
+
+def decimal_text(value):
+    return f"{value.normalize():f}"
+
+
+def copy_device(fields, models, where):
+    name = fields[0]
+    if name[0] not in "xX":
+        raise NetlistError(f"{where}: {name} is not a subcircuit instance")
+    split = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
+    if split < 3:
+        raise NetlistError(f"{where}: {name} has no nodes")
+    nodes, model = fields[1:split - 1], fields[split - 1]
+    parameters = {}
+    for field in fields[split:]:
+        key, _, value = field.partition("=")
+        if "=" not in field or not key or not value or key.lower() in parameters:
+            raise NetlistError(f"{where}: cannot read parameter {field!r}")
+        parameters[key.lower()] = value
+    if model not in models:
+        raise NetlistError(f"{where}: model {model} is not in the kit's models")
+    if models[model] != len(nodes):
+        raise NetlistError(f"{where}: {name} has {len(nodes)} nodes, model {model} has {models[model]}")
+    if len(nodes) != 4:
+        return nodes, " ".join(fields)
+    if set(parameters) != {"w", "l"}:
+        raise NetlistError(f"{where}: {name} has parameters {' '.join(sorted(parameters))}, expected l w")
+    width = micrometres(parameters["w"], where)
+    length = micrometres(parameters["l"], where)
+    area = decimal_text(width * DIFFUSION_UM)
+    perimeter = decimal_text(2 * (width + DIFFUSION_UM))
+    text = (f"{name} {' '.join(nodes)} {model} w={decimal_text(width)} l={decimal_text(length)} "
+            f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+    return nodes, text
+
+
+def copy_cell(cell, models):
+    where = f"cell {cell.name} ({cell.origin})"
+    if "VGND" not in cell.pins:
+        raise NetlistError(f"{where}: cannot copy a cell without a VGND pin")
+    if not cell.devices:
+        raise NetlistError(f"{where}: cannot copy a cell without devices")
+    name = copy_name(cell.name)
+    lines = [f".subckt {name} {' '.join(cell.pins)}"]
+    internal = []
+    for number, fields in cell.devices:
+        nodes, text = copy_device(fields, models, f"{where}, line {number}")
+        lines.append(text)
+        internal.extend(node for node in nodes if node not in cell.pins and node not in internal)
+    taken = {fields[0].lower() for _, fields in cell.devices}
+    for node in internal:
+        load = "cwire_" + spice_name(node).strip("_")
+        if load.lower() in taken:
+            raise NetlistError(f"{where}: wire load name {load} is taken")
+        taken.add(load.lower())
+        lines.append(f"{load} {node} VGND {decimal_text(INTERNAL_WIRE_FF)}f")
+    lines.append(f".ends {name}")
+    return lines
+
+
 # CONVERSION
 
-def convert(module, subckt_pins, directions, ports=None):
+def convert(module, cells, directions, models, ports=None):
     if ports is not None and module.ports != ports:
         raise NetlistError(f"{module.name}: ports are {' '.join(module.ports)}, expected {' '.join(ports)}")
     find = resolve_aliases(module)
     names = {}
+    pins_on = {}
 
     def node(net):
         net = find(net)
@@ -314,16 +462,17 @@ def convert(module, subckt_pins, directions, ports=None):
         return name
 
     for port in module.ports:
-        node(port)
+        pins_on[node(port)] = 0
     lines = [f".subckt {module.name} {' '.join(module.ports + list(SUPPLIES))}"]
     used = set()
+    used_cells = set()
     for name, cell, connections, line in module.instances:
         where = f"{module.name}: instance {name} ({cell}, line {line})"
-        if cell not in subckt_pins:
+        if cell not in cells:
             raise NetlistError(f"{where}: unknown cell")
         if cell not in directions:
             raise NetlistError(f"{where}: cell missing from the Liberty")
-        order = subckt_pins[cell]
+        order = cells[cell].pins
         for pin in connections:
             if pin in POWER_PINS:
                 raise NetlistError(f"{where}: power pin {pin} is connected in the netlist")
@@ -345,20 +494,37 @@ def convert(module, subckt_pins, directions, ports=None):
                 nodes.append(open_name)
             else:
                 nodes.append(node(net))
+                if nodes[-1] not in SUPPLIES:
+                    pins_on[nodes[-1]] = pins_on.get(nodes[-1], 0) + 1
         instance_name = "X" + spice_name(name)
         if instance_name in used:
             raise NetlistError(f"{where}: instance name {instance_name} is taken")
         used.add(instance_name)
-        lines.append(f"{instance_name} {' '.join(nodes)} {cell}")
+        used_cells.add(cell)
+        lines.append(f"{instance_name} {' '.join(nodes)} {copy_name(cell)}")
+
+    # Nets between cells
+    lines.append("* WIRE LOADS")
+    for net, count in pins_on.items():
+        if count:
+            load = NET_WIRE_BASE_FF + NET_WIRE_PIN_FF * count
+            lines.append(f"cwire_{net} {net} vss {decimal_text(load)}f")
     lines.append(f".ends {module.name}")
-    return "\n".join(lines) + "\n"
+
+    copies = []
+    for cell in sorted(used_cells):
+        copies.extend(copy_cell(cells[cell], models))
+        copies.append("")
+    return "\n".join(["* KIT CELLS WITH JUNCTION AREAS AND WIRE LOADS"] + copies + lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write a gate-level Verilog netlist as a SPICE subcircuit of kit cells.")
+    parser = argparse.ArgumentParser(description="Write a gate-level Verilog netlist as a SPICE subcircuit, "
+                                     "with renamed copies of the kit cells that carry junction areas and wire loads.")
     parser.add_argument("verilog")
     parser.add_argument("--top", required=True)
-    parser.add_argument("--cells", required=True, help="SPICE file with the cells' .subckt lines")
+    parser.add_argument("--cells", required=True, help="the kit's SPICE file with the cells' transistors")
+    parser.add_argument("--models", required=True, help="the kit's model library, whose includes are followed")
     parser.add_argument("--liberty", required=True, help="Liberty with the cells' pin directions")
     parser.add_argument("--ports", help="port order that the module must have, separated by spaces")
     parser.add_argument("-o", "--output", required=True)
@@ -368,10 +534,11 @@ def main(argv=None):
         if options.top not in modules:
             raise NetlistError(f"{options.verilog}: no module {options.top}")
         module = modules[options.top]
-        subckt_pins = read_subckt_pins(options.cells)
+        cells = read_cells(options.cells)
+        models = read_models(options.models)
         directions = read_liberty_directions(options.liberty, {cell for _, cell, _, _ in module.instances})
         ports = options.ports.split() if options.ports else None
-        text = convert(module, subckt_pins, directions, ports)
+        text = convert(module, cells, directions, models, ports)
     except (NetlistError, OSError) as error:
         print(f"seq_spice: error: {error}", file=sys.stderr)
         return 1

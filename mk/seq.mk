@@ -1,5 +1,6 @@
 SEQ_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIBERTY := $(SEQ_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_DEVICE_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 SEQ_MODELS := $(SEQ_KIT)/verilog/primitives.v $(SEQ_KIT)/verilog/sky130_fd_sc_hd.v
 SEQ_PORTS := clk rst_n en bias_en follow hold hold_main clear ties clk_en ready
 SEQ_IVERILOG := iverilog -g2012 -DFUNCTIONAL
@@ -18,9 +19,14 @@ build/seq/coquill_seq.v: rtl/coquill_seq.sv scripts/synth_seq.tcl
 	@mkdir -p build/seq/tmp
 	TMPDIR=build/seq/tmp yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
 
+# NETLIST
+# The kit's cells are copied under their own names with junction areas and
+# wire loads, because signoff replaces any cell that keeps a kit name with the
+# kit's bare one.
 build/seq/coquill_seq.spice: build/seq/coquill_seq.v scripts/seq_spice.py coquill/seqnet.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	$(PYTHON) scripts/seq_spice.py $< --top coquill_seq --cells $(SEQ_KIT)/spice/sky130_fd_sc_hd.spice \
-		--liberty $(SEQ_LIBERTY) --ports "$(SEQ_PORTS)" -o $@
+		--models $(SEQ_DEVICE_MODELS) --liberty $(SEQ_LIBERTY) --ports "$(SEQ_PORTS)" -o $@
 
 # LOGIC TESTS
 # The kit's flip-flop models switch 1 ns after the edge, so the gate-level

@@ -22,4 +22,16 @@ library (cases) {
         pin ("HI") { direction : "output"; }
         pin ("LO") { direction : "output"; }
     }
+    cell ("sky130_fd_sc_hd__inv_1") {
+        pin ("Y") { direction : "output"; }
+        pin ("A") { direction : "input"; }
+    }
+    cell ("sky130_fd_sc_hd__buf_1") {
+        pin ("X") { direction : "output"; }
+        pin ("A") { direction : "input"; }
+    }
+    cell ("sky130_fd_sc_hd__clkinv_1") {
+        pin ("Y") { direction : "output"; }
+        pin ("A") { direction : "input"; }
+    }
 }
