@@ -3,14 +3,17 @@
 #               the typical corner, printing its main figures
 #   make check  runs the tests and the whole sign-off
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEM_HOME ?= $(HOME)/.xschem
 CELLS := ota bias clkgen tgate nswitch caparray
 SIGNOFF_CONFIG := signoff/coquill.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_027C_1v80
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlists filter-typical offset-long check pytest loop-aim signoff clean
+.PHONY: all build netlists filter-typical check pytest signoff clean
 
 all: filter-typical
 
@@ -23,15 +26,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(XSCHEM_HOME)
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
+	@if grep -n 'IS MISSING' $@; then echo "$@: a symbol is missing" >&2; rm -f $@; exit 1; fi
 
 # WHOLE FILTER AT THE TYPICAL CORNER
 filter-typical: build
 	signoff sim $(SIGNOFF_CONFIG) filter --corner $(TYPICAL)
-
-# LONG RUNS
-# The offset row's 30 samples take about 6 CPU hours, beyond the CI run.
-offset-long: build
-	signoff sim long/offset.toml offset --corner $(TYPICAL)
 
 # TESTS AND SIGN-OFF
 check: pytest seq-test schematics-check signoff
@@ -39,13 +38,9 @@ check: pytest seq-test schematics-check signoff
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# The loop margins against the design aim, which is above the limits. The
-# sign-off runs it too, on a clean copy and with the planted Rc fault.
-loop-aim: netlists
-	$(PYTHON) -m coquill.loopaim
-
+# Every configuration runs, and the target fails if any of them fails.
 signoff: build
-	signoff run $(SIGNOFF_CONFIG)
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

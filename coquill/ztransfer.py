@@ -137,7 +137,7 @@ def choose(sets=None, clock_hz=CLOCK_HZ, corner_hz=CORNER_HZ):
 
     Among sets of the same total, the one closest to the target gain wins.
     """
-    sets = candidates() if sets is None else sets
+    sets = candidates() if sets is None else sorted(sets, key=lambda units: units.total)
     best = None
     for units in sets:
         if best is not None and units.total > best.units.total:

@@ -36,8 +36,9 @@ def test_ota_relations_on_the_schematic():
     # the integrator's DC condition holds the output at vcm and inm at vgnd
     assert op["out"] == pytest.approx(0.9, abs=5e-3)
     assert op["inm"] == pytest.approx(0.35, abs=5e-3)
-    # the wire load on o2 is part of Co2, and Cc is the 30 um square MIM
-    assert stage.co2 > 3e-15
+    # Co2 at tt is about 25 fF with the 3 fF wire load on o2, and Cc is the
+    # 30 um square MIM
+    assert stage.co2 == pytest.approx(24.7e-15, rel=0.2)
     assert stage.cc == pytest.approx(2e-15 * 30.15 ** 2, rel=1e-3)
     names = [case.name for case in items]
     assert names == ["integrator1", "integrator2", "follower1", "follower2"]

@@ -108,8 +108,7 @@ def test_search_takes_the_fewest_units_in_either_order():
     more = ztransfer.WORKING_SET
     failing = Units(10, 10, 1, 1, 1, 1)
     for order in ([fewer, more, failing], [failing, more, fewer]):
-        sets = sorted(order, key=lambda u: u.total)
-        assert ztransfer.choose(sets).units == fewer
+        assert ztransfer.choose(order).units == fewer
 
 
 def test_search_prefers_the_closer_gain_on_equal_totals(monkeypatch):
