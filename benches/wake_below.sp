@@ -6,7 +6,8 @@ Coquill wake bench: settled DC input 0.5 V below mid-supply, 100 us of power-dow
 set wr_singlescale
 set wr_vecnames
 save vout en clk
-tran 200n 336u
-wrdata wake_neg.dat v(vout) v(en) v(clk)
+tran 200n 187u
+rusage all
+wrdata wake_below.dat v(vout) v(en) v(clk)
 .endc
 .end

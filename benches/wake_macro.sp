@@ -1,21 +1,36 @@
 .include ../spice/coquill.spice
+.include sources.inc
 
-* SOURCES
-vsup vdd 0 {vdd}
-vcm_src vcm_s 0 {vdd/2}
-rcm vcm_s vcm 500
+* CLOCK
+* The kit's flip-flops are upset by steps longer than their latch time across
+* a clock edge, so the clock of the whole macro is a piecewise-linear 5 ns ramp
+* whose points, written by scripts/make_clock.py, are breakpoints.
+.include clock.inc
+
+* SETTLED START
+* Instead of simulating the 200 us that the filter takes to settle after
+* CLEAR, bench-only DC paths preset both integrators in RUN. From 10 to 14 us
+* each virtual ground is joined through 1 kOhm to its output, shifted so that
+* the OTA holds the settled state of the DC input: vout - vcm follows the
+* input, and v1 - vcm is -C4/C3 = -3/4 of it. The paths then open (1e15 Ohm)
+* and stay open.
+bdc1 dc1 0 v={v(xdut.xcore.v1) + 0.75*(v(vin) - v(vcm)) - v(vcm) + v(xdut.xcore.vgnd)}
+sdc1 dc1 xdut.xcore.a1 dcctl 0 dcpath
+bdc2 dc2 0 v={v(vout) - v(vin) + v(xdut.xcore.vgnd)}
+sdc2 dc2 xdut.xcore.a2 dcctl 0 dcpath
+vdcctl dcctl 0 pwl(0 0 10u 0 10.005u 1 14u 1 14.005u 0)
+.model dcpath sw vt=0.5 vh=0 ron=1k roff=1e15
+
+* INPUT, RESET AND ENABLE
+* The preset leaves a few millivolts of offset and injection to settle, so
+* the macro runs 46 us more before it powers down. The record runs 26 us past
+* the wake, longer than the wake-up limit.
 vin_src vin_s 0 {vdd/2 + vin_offset}
 rin vin_s vin 1k
-* Clock with dense breakpoints in its edges, written by scripts/make_clock.py
-.include clock.inc
-vrst rst_n 0 pwl(0 0 1.5u 0 1.505u {vdd})
-* The filter settles from CLEAR for about 205 us, so that its own response moves
-* the output by less than 1 mV after the wake.
-ven en 0 pwl(0 0 2.5u 0 2.505u {vdd} 215.5u {vdd} 215.505u 0 316.1u 0 316.105u {vdd})
-bref vdd ibias i={10u*(1+tanh(40*(v(bias_on)-vdd/2)))/2}
-rref vdd ibias 10meg
+vrst rst_s 0 pwl(0 0 1.5u 0 1.505u {vdd})
+rrst rst_s rst_n 50
+ven en_s 0 pwl(0 0 2.5u 0 2.505u {vdd} 60.5u {vdd} 60.505u 0 161.1u 0 161.105u {vdd})
+ren en_s en 50
 
-* MACRO AND LOAD
+* MACRO
 xdut vdd 0 vin vout vcm ibias bias_on clk en rst_n ready coquill
-cload vout 0 10p
-

@@ -2,6 +2,7 @@ import argparse
 import math
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -94,8 +95,16 @@ def crossings(time, signal, rising):
 
 # WAKE TIME
 
+class Readings(NamedTuple):
+    wake: float         # en rises
+    times: np.ndarray   # ADC sampling instants after the wake
+    reference: float    # output at the last sampling instant before power-down
+    errors: np.ndarray  # output less the reference, at each instant
+    end: float          # end of the record, or the next power-down
+
+
 def readings_after_wake(time, vout, en, clk):
-    """(wake, reading times, reference, errors) of the first wake after a power-down."""
+    """Readings of the first wake after a power-down."""
     falls = crossings(time, en, rising=False)
     if not falls.size:
         raise WakeError("en never falls")
@@ -118,26 +127,30 @@ def readings_after_wake(time, vout, en, clk):
     after = readings[(readings > wake) & (readings <= end)]
     if not after.size:
         raise WakeError("no reading after en rises")
-    return wake, after, reference, np.interp(after, time, vout) - reference
+    return Readings(wake, after, reference, np.interp(after, time, vout) - reference, end)
 
 
 def measure(time, vout, en, clk, band=BAND_MV * 1e-3):
-    wake, after, reference, error = readings_after_wake(time, vout, en, clk)
+    wake, after, reference, error, end = readings_after_wake(time, vout, en, clk)
     outside = np.abs(error) >= band
-    if outside[-1]:
-        raise WakeError(f"never settled: the last reading is {error[-1] * 1e3:.3f} mV from the reference")
 
-    if not outside.any():
-        settled = after[0]
+    # An output still outside the band at the last reading reads as the whole
+    # record after the wake, so that the row fails and the run's other figures
+    # stand.
+    if outside[-1]:
+        inside_from = end
+    elif not outside.any():
+        inside_from = after[0]
     else:
         last = np.nonzero(outside)[0][-1]
         start, stop = after[last], after[last + 1]
         high = math.log(abs(error[last]))
         low = math.log(max(abs(error[last + 1]), ERROR_FLOOR))
-        settled = start + (stop - start) * (high - math.log(band)) / (high - low)
+        inside_from = start + (stop - start) * (high - math.log(band)) / (high - low)
 
     return {
-        "wake_us": (settled - wake) * 1e6,
+        "wake_us": (inside_from - wake) * 1e6,
+        "settled": 0.0 if outside[-1] else 1.0,
         "reference_v": reference,
         "wake_start_us": wake * 1e6,
         "final_error_mv": error[-1] * 1e3,
@@ -180,6 +193,9 @@ def main(argv=None):
                                   options.band_mv * 1e-3)
             except WakeError as error:
                 raise WakeError(f"{path}: {error}")
+            if not figures["settled"]:
+                print(f"wake: {path}: never settled, the last reading is {figures['final_error_mv']:.3f} mV "
+                      f"from the reference, so wake_us is the record's length after the wake", file=sys.stderr)
             results.append((label, figures))
     except WakeError as error:
         print(f"wake: error: {error}", file=sys.stderr)
@@ -192,6 +208,7 @@ def main(argv=None):
         for name, value in figures.items():
             print(f"{name}_{label} = {value:.6g}")
     print(f"wake_us = {max(figures['wake_us'] for _, figures in results):.6g}")
+    print(f"settled = {min(figures['settled'] for _, figures in results):.6g}")
     return 0
 
 

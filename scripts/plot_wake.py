@@ -22,8 +22,8 @@ def main():
     for text in options.records:
         label, path = text.split("=", 1)
         time, vectors = read_wrdata(path, {"vout": "vout", "en": "en", "clk": "clk"})
-        wake, after, _, error = readings_after_wake(time, vectors["vout"], vectors["en"], vectors["clk"])
-        axis.plot(1e6 * (after - wake), 1e3 * error, "o-", markersize=3, label=label)
+        readings = readings_after_wake(time, vectors["vout"], vectors["en"], vectors["clk"])
+        axis.plot(1e6 * (readings.times - readings.wake), 1e3 * readings.errors, "o-", markersize=3, label=label)
     axis.axhspan(-5, 5, color="0.9", label="5 mV band")
     axis.set_ylim(-60, 60)
     axis.set_xlabel("time after en rises (us)")

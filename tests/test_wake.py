@@ -135,10 +135,24 @@ def test_first_wake_counts_and_ends_at_next_power_down():
     assert measure(time, vout, en, clk)["wake_us"] == pytest.approx(EXPECTED_EXPONENTIAL, abs=1e-3)
 
 
-def test_never_settled():
+@pytest.mark.parametrize("end", [200e-6, 120e-6])
+def test_never_settled_reads_the_record_length(end):
+    time, vout, en, clk = record(exponential(0.08, 60e-6, 61e-6), end=end)
+    figures = measure(time, vout, en, clk)
+    assert figures["wake_us"] == pytest.approx((end - WAKE) * 1e6, abs=1e-3)
+    assert figures["settled"] == 0
+    assert figures["final_error_mv"] > 5
+
+
+def test_never_settled_before_next_power_down():
     time, vout, en, clk = record(exponential(0.08, 60e-6, 61e-6))
-    with pytest.raises(WakeError, match="never settled"):
-        measure(time, vout, en, clk)
+    en = np.minimum(en, 1.8 * ramp(time, 150.3e-6, False))
+    assert measure(time, vout, en, clk)["wake_us"] == pytest.approx(150.3 - 60.3, abs=1e-3)
+
+
+def test_settled_flag():
+    time, vout, en, clk = record(exponential(0.08, 3e-6, 61e-6))
+    assert measure(time, vout, en, clk)["settled"] == 1
 
 
 # FILES
@@ -183,13 +197,22 @@ def test_command_line(tmp_path):
     ("no_clk.wrdata", "no vector clk"),
     ("no_fall.wrdata", "en never falls"),
     ("no_rise.wrdata", "en never rises"),
-    ("never_settled.wrdata", "never settled"),
 ])
 def test_bad_inputs_fail(name, message, capsys):
     assert main([str(CASES / name)]) == 1
     captured = capsys.readouterr()
     assert message in captured.err
     assert "wake_us" not in captured.out
+
+
+def test_never_settled_file_prints_a_failing_figure(capsys):
+    # The case's record ends at 15.01 us and en rises at 8.505 us.
+    assert main([str(CASES / "never_settled.wrdata")]) == 0
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(printed["wake_us"]) == pytest.approx(15.01 - 8.505)
+    assert float(printed["settled"]) == 0
+    assert "never settled" in captured.err
 
 
 def test_bad_input_exit_status():
@@ -234,7 +257,16 @@ def test_files_labelled_by_stem(tmp_path, capsys):
     assert "wake_us_wake_pos" in figures and "wake_us_wake_neg" in figures
 
 
-@pytest.mark.parametrize("bad", ["never_settled.wrdata", "missing.wrdata"])
+@pytest.mark.parametrize("order", [("good", "open"), ("open", "good")])
+def test_unsettled_file_is_the_worst_in_either_order(capsys, order):
+    files = {"good": CASES / "settles.wrdata", "open": CASES / "never_settled.wrdata"}
+    figures = worst_of(capsys, [f"{label}={files[label]}" for label in order])
+    assert figures["wake_us"] == pytest.approx(15.01 - 8.505)
+    assert figures["settled"] == 0
+    assert figures["settled_good"] == 1
+
+
+@pytest.mark.parametrize("bad", ["no_rise.wrdata", "missing.wrdata"])
 @pytest.mark.parametrize("bad_first", [True, False])
 def test_one_bad_file_fails_all(capsys, bad, bad_first):
     files = [f"good={CASES / 'settles.wrdata'}", f"bad={CASES / bad}"]

@@ -17,6 +17,8 @@ heading for.
 Fix. The macro settled for about 230 us before ``en`` fell (at 240.5 us). In
 the whole ``signoff run`` of 2026-12-25 the readings in the last 15 us before
 power-down then moved by less than 0.2 mV at tt and ff, and by 1.1 mV at ss.
-That run took 30 minutes, past the CI budget, so the bench now powers down at
-215.5 us (about 205 us of settling, not yet run), with 100.6 us of power-down
-and 20 us of readings after the wake.
+That run took 30 minutes, past the CI budget, so the bench then powered down
+at 215.5 us (about 205 us of settling), with 100.6 us of power-down and 20 us
+of readings after the wake. The CI run of commit a2fbbaf used that timing.
+The bench now presets the settled state instead (see the note on the wake
+bench's cost).
