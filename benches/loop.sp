@@ -90,10 +90,10 @@ foreach weak 0 1
     print op1_v1 op1_vout swing1_v
   end
   alter @vprobe1[acmag]=1
-  ac dec 40 1m 10g
+  ac dec 40 1u 10g
   alter @vprobe1[acmag]=0
   alter @iprobe1[acmag]=1
-  ac dec 40 1m 10g
+  ac dec 40 1u 10g
   alter @iprobe1[acmag]=0
   let t = -1/(1-1/(2*(ac1.i(vprobe1)*ac2.v(v1_ota)-ac1.v(v1_ota)*ac2.i(vprobe1))+ac1.v(v1_ota)+ac2.i(vprobe1)))
   let t_re = real(t)
@@ -113,10 +113,10 @@ foreach weak 0 1
     print op2_v1 op2_vout swing2_v
   end
   alter @vprobe2[acmag]=1
-  ac dec 40 1m 10g
+  ac dec 40 1u 10g
   alter @vprobe2[acmag]=0
   alter @iprobe2[acmag]=1
-  ac dec 40 1m 10g
+  ac dec 40 1u 10g
   alter @iprobe2[acmag]=0
   let t = -1/(1-1/(2*(ac1.i(vprobe2)*ac2.v(vout_ota)-ac1.v(vout_ota)*ac2.i(vprobe2))+ac1.v(vout_ota)+ac2.i(vprobe2)))
   let t_re = real(t)
@@ -137,16 +137,16 @@ foreach weak 0 1
     print opf_v1 opf_vout
   end
   alter @vprobe1[acmag]=1
-  ac dec 40 1m 10g
+  ac dec 40 1u 10g
   alter @vprobe1[acmag]=0
   alter @iprobe1[acmag]=1
-  ac dec 40 1m 10g
+  ac dec 40 1u 10g
   alter @iprobe1[acmag]=0
   alter @vprobe2[acmag]=1
-  ac dec 40 1m 10g
+  ac dec 40 1u 10g
   alter @vprobe2[acmag]=0
   alter @iprobe2[acmag]=1
-  ac dec 40 1m 10g
+  ac dec 40 1u 10g
   alter @iprobe2[acmag]=0
   let t = -1/(1-1/(2*(ac1.i(vprobe1)*ac2.v(v1_ota)-ac1.v(v1_ota)*ac2.i(vprobe1))+ac1.v(v1_ota)+ac2.i(vprobe1)))
   let t_re = real(t)

@@ -1,6 +1,16 @@
 .include ../spice/coquill.spice
 .include sources.inc
 
+* SIMULATOR
+* Device bypass skips the evaluation of a transistor whose terminals have not
+* moved. It saves about 40 % of this deck's time, most of it in the
+* sequencer's cells, and moved the filter's gain at tt by 0.001 dB. It stays
+* out of the other benches, because it gave the loop bench a false operating
+* point at ss_n40C_1v62 (vgnd at 0.15 V, 58 mA from the supply). This deck's
+* operating point is the power-down state, and it read the same node voltages
+* with and without bypass at ss_n40C_1v62 and ff_125C_1v98.
+.option bypass=1
+
 * CLOCK
 * The kit's flip-flops are upset by steps longer than their latch time across
 * a clock edge, so the clock of the whole macro is a piecewise-linear 5 ns ramp

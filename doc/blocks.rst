@@ -4,9 +4,13 @@ Blocks and interfaces
 The macro is one Fleischer-Tow switched-capacitor biquad with two identical
 three-stage OTAs, a bias block, a clock generator, unit switches, a unit
 capacitor array and a wake sequencer. Leaf cells are xschem schematics in
-``xschem/``. The compositions ``biquad`` and ``coquill`` are hand-written SPICE
-in ``spice/``. The sequencer is SystemVerilog in ``rtl/`` and is simulated as
-the gate netlist that Yosys maps to sky130_fd_sc_hd.
+``xschem/``. The compositions ``biquad``, ``coquill_core`` and ``coquill`` are
+hand-written SPICE in ``spice/``. ``coquill_core`` holds every analog block and
+takes the sequencer's outputs as ports, and ``coquill`` adds the sequencer.
+The filter and offset benches drive ``coquill_core`` with the sequencer's RUN
+levels from a kit tie cell, because the logic does not act there. The
+sequencer is SystemVerilog in ``rtl/`` and is simulated as the gate netlist
+that Yosys maps to sky130_fd_sc_hd.
 
 Every port list below is in the order of the subcircuit line. A schematic
 places its pin symbols in this order, so that the netlist that xschem writes

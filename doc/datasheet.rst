@@ -5,8 +5,9 @@ Coquill is a second-order Butterworth low-pass filter with a corner of
 10 kHz, built as a switched-capacitor biquad clocked at 500 kHz, for the
 SKY130 process at 1.8 V. It drives the 10 pF sampling capacitor of a SAR ADC,
 which samples the output at the falling edge of ``clk``. In power-down the
-integrating capacitors are isolated and hold their charge, and after ``en``
-rises the output returns to its held value within a few clock periods.
+integrating capacitors are isolated and hold their charge, so that after
+``en`` rises only the two OTAs have to recover. The wake-up times measured so
+far are in the results table of the README.
 
 Pins
 ----
@@ -57,12 +58,10 @@ notes).
 Simulation time
 ---------------
 
-A simulated microsecond of the whole macro (1434 transistors, of which
-1059 are in the sequencer's kit cells) costs several seconds of ngspice,
-because the clock edges need short steps (see the failure note on sequencer
-upsets). A filter run of 250 us, a wake run of 375 us and the loop bench fit
-in the CI run at every corner, and the wake run with the input below
-mid-supply at the typical corner. The offset bench needs 180 us from CLEAR
-for each of its 30 samples, about 6 CPU hours in all, which does not fit. It
-runs from ``long/offset.toml`` (``make offset-long``), which has not been run
-yet, and its row stays open.
+The whole macro has 1434 transistors, 1059 of them in the sequencer's kit
+cells, and a simulated microsecond of it costs about 4 s of ngspice with
+device bypass (set in the wake decks only), because the flip-flops need short steps through every clock
+edge (see the failure notes on sequencer upsets and on the wake bench's
+cost). The filter and offset benches hold the sequencer's outputs with a tie
+cell and cost about 0.3 s per simulated microsecond. The CPU time of each
+bench in the CI run is in the README.

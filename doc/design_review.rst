@@ -33,10 +33,11 @@ First review
      - The loop bench had no DC operating point, so the margins described a
        railed amplifier.
      - serious
-     - A bench-only 1 GH path from each output to its inverting input,
-       shifted by vcm - vgnd so the outputs sit at vcm while integrating.
-     - ``loop`` prints ``dc_path_pm_shift_deg`` (ten times the inductance)
-       and the operating point of both outputs in every configuration.
+     - A bench-only path of 1 GH in parallel with 10 GOhm from each output
+       to its inverting input, shifted by vcm - vgnd so the outputs sit at
+       vcm while integrating.
+     - Row loop_dc_path_shift (every state rerun with the path ten times
+       weaker near the crossing), rows loop_swing_integrator1 and 2.
    * - R3
      - The wake-up follower is the least damped case and had no row.
      - serious
@@ -124,11 +125,10 @@ First review
    * - M5
      - The CPU time of the CI run was underestimated.
      - minor
-     - Each bench has its own time limit. A simulated microsecond of the
-       whole macro costs about 5 s of ngspice, so the offset row's 30
-       samples run outside CI (``make offset-long``) and the row stays open.
-     - ``.ci/run`` time on 8 cores. The failure note on sequencer upsets
-       gives the cost of each simulator setting tried.
+     - Each bench has its own time limit, and the CPU budget is kept as in
+       W8.
+     - ``.ci/run`` time on 8 cores, and the CPU time of each bench in the
+       README.
 
 Second review
 -------------
@@ -151,19 +151,18 @@ Second review
        switches (``hv``) for one cycle, so the OTA slews while its inverting
        input stays above ground. The main switch (``hm``) closes at RUN.
      - ``wake`` (vcm + 0.5 V) holds the locked row wake_time, and
-       ``wake_neg`` (vcm - 0.5 V) holds the project's row
-       wake_time_below_mid to the same limit. Still open above mid-supply:
-       the CI run lost 26 mV (tt) and 172 mV (ff) at reconnection, and
-       wake_time is pending.
+       ``wake_below`` (vcm - 0.5 V) holds the project's row
+       wake_time_below_mid to the same limit. Still open above mid-supply
+       (W1), and wake_time is pending.
    * - S2
      - After CLEAR the output enters RUN at vgnd, and ``ready`` rose two
        cycles later, about 100 us before the output had settled.
      - serious
      - After CLEAR, ``ready`` waits 80 cycles (160 us).
-     - RTL and gate-level testbench (``make seq-test``). ``filter`` prints
-       ``t_ready_us`` on transistors. ``offset`` prints the output error at
-       the first ``ready`` (``ready_error_mv``), but its runs are cut short
-       in CI.
+     - RTL and gate-level testbench (``make seq-test``). The wake benches
+       run CLEAR on transistors, but power down before ``ready`` rises, so
+       the first ``ready`` after CLEAR has no row on transistors (W5,
+       open).
    * - S3
      - A short ``en`` pulse that the clock sampled ran WAKE and RELEASE with
        the bias already off, reconnecting held capacitors to unpowered
@@ -181,3 +180,161 @@ Second review
        rows on its extracted netlist at every corner, once the layout
        exists.
      - Pending (``ota-extracted-loop``).
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit on transistors was read as a design review, with
+short runs where a case needed showing, and the revised plan was read once
+more. Rows W1 to W13 are the cases shown on the circuit, P1 to P4 those shown
+on the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ff_125C_1v98 the weak string (about 20 kOhm) pulled ``cb_b`` from
+       1.50 V to 0.68 V in 9 ns while OTA2 slewed its 10 pF, so ``a2`` fell
+       to -0.515 V for 278 ns and CB lost 325 mV.
+     - serious
+     - Open. A current-limited first path (saturating device or ramped gate)
+       or a load switch outside the loop is still to be chosen by
+       simulation.
+     - Row wake_time stays in ``signoff/pending`` with its figures. The rows
+       on the lowest virtual ground, the held-charge error and the RELEASE
+       settling are not built yet.
+   * - W2
+     - The ties close while the OTAs are still biased, and ``vcm`` fell from
+       0.99 V to 0.78 V for 2 us.
+     - serious
+     - Open. Series resistance in the ties and gating by a delayed ``on``
+       are still to be built.
+     - The row on the ``vcm`` pin current is not built yet.
+   * - W3
+     - With Cc on ``o2`` the loop bench read 192 deg and 70 dB while a
+       kicked run oscillated.
+     - serious
+     - A margin is read only from a loop gain with the right sign at low
+       frequency, one unity-gain crossing, an unwrapped phase below zero
+       there and no phase lead over the minimum phase that its magnitude
+       implies (``coquill.loopgain``). Otherwise it prints 0. ``kick``
+       closes each loop state and prints the decay of its ringing.
+     - ``tests/test_loopgain.py``. Rows ringing_integrator1,
+       ringing_integrator2, ringing_follower1, ringing_follower2 at every
+       corner. The planted fault ``cc_o2``.
+   * - W4
+     - An own script judged the loop figures against its own aim, and the
+       planted Rc short was caught only there.
+     - serious
+     - The script, its test and the Rc fault are removed. The planted fault
+       joins Cc to ``o2`` and is caught by row pm_integrator2.
+     - ``[[fault]]`` ``cc_o2`` in the sign-off.
+   * - W5
+     - Figures that the review relies on were printed but judged by nothing.
+     - serious
+     - Partly done. Project rows hold the follow-to-reconnect gap
+       (wake_follow_gap), the state register staying in RUN
+       (wake_run_held), the DC path's shift (loop_dc_path_shift) and each
+       output's place inside its swing (loop_swing_integrator1 and 2). The
+       power-down node voltages and the first ``ready`` after CLEAR have no
+       row yet.
+     - Those rows at every corner.
+   * - W6
+     - The pending key ``wake_time*`` also matched ``wake_time_below_mid``,
+       so that row could never fail.
+     - serious
+     - Exact keys in ``signoff/pending``. The wake below mid-supply runs at
+       every corner.
+     - Row wake_time_below_mid at every corner.
+   * - W7
+     - The kit's cell netlists have no junction areas, so the sequencer's
+       nodes carried almost no capacitance.
+     - serious
+     - The netlist writer copies each kit cell under its own name with
+       junction areas and wire loads. The plain clock still upset the
+       flip-flops, so the whole-macro benches keep the dense-breakpoint
+       clock (see the note on sequencer upsets).
+     - ``tests/test_seq_spice.py``. Row wake_run_held.
+   * - W8
+     - The run did not fit its CPU budget.
+     - serious
+     - The filter and offset benches hold the sequencer's outputs with a
+       tie cell. The configuration no longer selects KLU, which had made
+       Newton's method converge slowly (see its failure note). The wake
+       decks alone turn on device bypass, which gave the loop bench a false
+       operating point (see its failure note). In the wake benches, bench-only DC paths preset both
+       integrators to their settled state for 4 us in RUN, so the runs
+       simulate 187 us instead of 342 us (see the note on the wake bench's
+       cost). The offset samples run 100 us each from a preset state.
+     - The CPU time of each bench in the README, from the CI run.
+   * - W9
+     - The README and datasheet claimed a wake within a few clock periods
+       against unsettled results.
+     - serious
+     - Both state only what was measured, with its run.
+     - README results table.
+   * - W10
+     - The power-down row read its figure from the wake run, and the run was
+       void whenever the wake post exited with an error.
+     - minor
+     - An output that has not settled by the end of the record prints the
+       record's length after the wake as ``wake_us`` and ``settled = 0``,
+       and the post exits 0. The record runs 26 us past the wake, so that
+       figure fails the 20 us row.
+     - ``tests/test_wake.py``. Row pd_current.
+   * - W11
+     - The sequencer bench expected hold to fall 1000 ns after follow.
+     - minor
+     - Open. ``benches/seq/sequence.sp`` is not yet updated or run.
+     - Not covered yet.
+   * - W12
+     - The size reasons for MPD and MPC had their current densities
+       backwards. The phase-margin relation was applied outside its premise.
+       Several OTA nodes had no power-down clamp, the pair's n-well junction
+       was missing, and the loop bench lacked the 20 fF on ``ib1`` and
+       ``ib2``.
+     - minor
+     - Densities corrected (MPD 0.25 uA/um, MPC 0.30 uA/um) and the 20 fF
+       added. The rest is open.
+     - ``doc/ota.rst``, ``benches/loop.sp``.
+   * - W13
+     - The Makefile had no ``PDK_ROOT`` default and accepted netlists with
+       missing symbols. ``scripts/synth_seq.ys`` was unused. One test tried
+       one order, and ``co2 > 3e-15`` could not catch a factor of 2. The
+       bench drove ``clk``, ``en`` and ``rst_n`` from ideal sources.
+     - minor
+     - All of these are fixed: a ``PDK_ROOT`` default, a check for
+       "IS MISSING", the script removed, ``choose`` sorts its own input
+       and the test gives both orders, Co2 is checked within 20 % of
+       24.7 fF, and the three pins are driven through 50 Ohm. The vgnd
+       window miss at two crossings and the OTA settling at ss and 125 C
+       are still to be listed with the crossing runs.
+     - ``tests/test_design_ztransfer.py``, ``tests/test_design_ngspice.py``.
+   * - P1
+     - A resistor of a few MOhm in the first path makes RELEASE ring with a
+       damping of about 0.08.
+     - serious
+     - Open, with W1.
+     - Not covered yet.
+   * - P2
+     - The CPU budget of the revised plan did not close.
+     - serious
+     - As W8.
+     - The CPU time of each bench in the README.
+   * - P3
+     - The locked power-down row would have lost its figure.
+     - serious
+     - ``ipd_ua`` stays in ``wake``, and an unsettled output prints a
+       failing ``wake_us`` instead of voiding the run.
+     - Row pd_current.
+   * - P4
+     - The 10 uA limit on ``vcm`` failed at every STOP and at reset.
+     - serious
+     - Open, with W2.
+     - Not covered yet.

@@ -74,7 +74,7 @@ MT        8.4/0.5      1       tail, 1.4 times MPB
 MN1, MN2  16/8         1       4.6 uA sinks, 128 um^2 for offset, Vdsat 0.13 V
 MC1, MC2  4/0.5        1       1.5 uA cascodes, short L for fast fold nodes
 MP1, MP2  4/3          1       small mirror, its pole stays near 15 MHz
-MPC1, 2   5/0.5        1       half the density of MPD
+MPC1, 2   5/0.5        1       0.30 uA/um, a little over MPD's density
 ML2       19.2/0.5     1       14 uA stage-2 load
 MS2       4.5/0.5      1       gm2, density of MF
 MD2       1.1/0.5      1       sets Ro2, half of MS3
@@ -86,7 +86,7 @@ MPB       6/0.5        1       ib diode
 MB1       5.7/0.5      1       vbn and vbc branch
 MNB       16/8         1       copy of the sinks
 MB2       8.4/8        1       vbpc branch
-MPD       10/0.5       1       vbpc diode
+MPD       10/0.5       1       vbpc diode, 0.25 uA/um
 CC        30 x 30      1       1.82 pF, GBW 4.6 MHz
 RC        1.41 x 16.7  1       4.13 kOhm, gmf Rc at least 1.1 at every corner
 RB1       0.35 x 42    1       43 kOhm, fold nodes near 0.2 V
@@ -178,13 +178,95 @@ The relation puts the follower with 10 pF at 83 to 86 deg, 7 to 17 deg above
 the loop bench. The difference is the stage-1 mirror's doublet and the
 fold-node poles, which the relation leaves out.
 
+Loop margins in the biquad
+--------------------------
+
+The sign-off reads the margins from ``benches/loop.sp``, which takes the Tian
+loop gain T of each OTA inside the biquad, with real switches, the 10 pF load
+and the wire loads. The switches are frozen in each integrator's integrating
+phase and in WAKE, where each OTA is a follower, and the loop is broken at the
+OTA output. A bench-only path of 1 GH in parallel with 10 GOhm runs from each
+output to its inverting input and sets the operating point, shifted by
+``vcm`` - ``vgnd`` while integrating. The resistor damps the inductor's
+resonance with the integrating capacitor near 3 Hz. Without it the feedback
+changes sign over a narrow band there and the unwrapped phase is ambiguous.
+Every state runs again with the path ten times weaker near the crossing, and
+``dc_path_pm_shift_deg`` is the largest change of phase margin that results.
+
+The sweep runs from 1 mHz, far below the OTA's dominant pole, to 10 GHz at 40
+points a decade. ``python3 -m coquill.loopgain`` unwraps the phase of each T
+from the low-frequency end and reads a margin only if:
+
+- T at 1 mHz lies within 10 deg of the positive real axis,
+- |T| crosses 0 dB exactly once,
+- the unwrapped phase at that crossing is below zero, and
+- the phase there leads the minimum phase that |T| implies (Bode's gain-phase
+  relation) by no more than 20 deg.
+
+Otherwise both margins of that state print 0 and the run log gives the reason.
+The last condition catches an OTA that is unstable on its own. Its T has poles
+in the right half plane, which lift the phase, and 180 deg plus the phase is
+then no margin. With Cc on ``o2`` at ss_n40C_1v62 the first OTA passes the
+other three conditions and would read 156.5 deg and 70.8 dB, while its phase
+leads the minimum phase by 184 deg. In the clean OTA's twelve loop gains
+(four states at three corners) the phase lags by 2.7 to 4.4 deg instead.
+
+The phase margin is 180 deg plus the phase at the crossing, so a phase already
+below -180 deg there prints a negative margin, and the gain margin then prints
+0. The gain margin is the loss at the first -180 deg crossing above the
+unity-gain frequency. Where the phase stays above -180 deg up to 10 GHz, the
+gain margin prints the loss at 10 GHz and the log says so. With a single
+crossing |T| stays below 1 up to there, so the figure is the margin the loop
+would have if its phase reached -180 deg at the top of the sweep.
+
+A pole in the right half plane far above the crossing hardly moves the phase
+there, so the loop gain cannot show it, and a kicked transient backs the
+margins. ``benches/kick.sp`` closes the loops of the same four states and
+drives a 2 ns current pulse into the inverting input: 10 fC while integrating,
+4 fC into the first follower and 6 fC into the second. This moves the OTA
+input by up to 13 mV at tt_027C_1v80. Each ``ringing_*`` figure is the
+output's peak-to-peak swing from 1.0 to 1.25 us after the kick over its swing
+in the first 0.25 us. A damped loop reads near 0 and a loop that keeps
+oscillating reads near 1 or above. An early swing under 0.25 mV means the kick
+never reached the output, and the figure then reads 10.
+
+In WAKE both outputs sit at ``vgnd``, below ``vcm`` - 0.5 V at tt_027C_1v80
+and ff_125C_1v98, so only the integrating states print a swing figure
+(``swing1_v``, ``swing2_v``). It is the distance of the output from the nearer
+edge of ``vcm`` ± 0.5 V at the operating point.
+
+=====================================  ==============  ==============  ==============
+Figure                                 tt_027C_1v80    ss_n40C_1v62    ff_125C_1v98
+=====================================  ==============  ==============  ==============
+pm1_deg, integrator 1                  82.77           82.72           78.70
+gm1_db                                 33.35           36.94           35.64
+pm2_deg, integrator 2                  75.01           79.15           69.60
+gm2_db                                 22.63           20.45           20.17
+pmf1_deg, follower 1                   82.27           85.74           77.08
+gmf1_db                                29.97           30.46           31.91
+pmf2_deg, follower 2 with 10 pF        72.96           76.98           66.35
+gmf2_db                                18.87           18.97           16.91
+dc_path_pm_shift_deg                   0.0009          0.0004          0.0011
+swing1_v, swing2_v                     0.49998         0.49993         0.49993
+ringing_int1                           7.5e-5          1.2e-4          4.4e-5
+ringing_int2                           1.8e-4          4.2e-4          5.7e-5
+ringing_fol1                           1.2e-6          3.1e-6          3.1e-7
+ringing_fol2                           5.5e-6          9.0e-6          1.9e-6
+=====================================  ==============  ==============  ==============
+
+With the planted fault ``cc_o2`` (Cc on ``o2``) pm2_deg reads -101.3, -116.1
+and -103.5 deg at the three corners, every other margin is 0 or negative, and
+the ringing figures read 0.87 to 1.20, the outputs swinging 1.1 to 1.95 V peak
+to peak.
+
 Limits and open points
 ----------------------
 
 - The inner Miller loop (stage 2, the stage-3 mirror, Rc and Cc) oscillates
   near 270 MHz with a 0.3 pF load if Ro2 is raised by about 1.5 times, and a
-  Tian loop gain does not show it. The settling bench steps a 0.3 pF follower
-  at every corner to catch it.
+  Tian loop gain does not show it. The kick bench kicks the first OTA as a
+  follower with its real load at every corner. That case has not been run
+  through it with Ro2 raised.
 - At ss with 125 C (a crossing outside the three corners) the unity-gain
   frequency of the second integrator is 3.84 MHz. Settling there has not been
   run.

@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 820 -930 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 780 -900 0 0 {name=l10 lab=xpc}
 C {devices/lab_pin.sym} 820 -870 0 1 {name=l11 lab=xpc}
 C {devices/lab_pin.sym} 820 -900 0 1 {name=l12 lab=vdd}
-T {vbpc diode, twice
-the MPC density} 740 -850 0 0 0.15 0.15 {}
+T {vbpc diode, 0.25 uA/um,
+under the MPC density} 740 -850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -600 0 0 {name=RB2 W=0.35 L=139 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -630 0 1 {name=l13 lab=xpc}
 C {devices/lab_pin.sym} 800 -570 0 1 {name=l14 lab=vbpc}
@@ -125,8 +125,8 @@ C {devices/lab_pin.sym} 1620 -630 0 1 {name=l63 lab=pc1}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l64 lab=vbpc}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=l65 lab=m}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=l66 lab=vdd}
-T {cascode, half
-the MPD density} 1540 -550 0 0 0.15 0.15 {}
+T {cascode, 0.30 uA/um,
+over the MPD density} 1540 -550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=MPC2 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 0 1 {name=l67 lab=pc2}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l68 lab=vbpc}

@@ -2,8 +2,9 @@
 
 Coquill is a switched-capacitor low-pass filter macro for SKY130 at 1.8 V. It
 is a 10 kHz Butterworth biquad clocked at 500 kHz that drives the 10 pF input
-of a SAR ADC, and it wakes from power-down to a settled output in a few clock
-periods. During power-down the integrating capacitors are isolated and hold
+of a SAR ADC. It is meant to wake from power-down to a settled output within
+a few microseconds; the wake-up times measured so far are in the results
+below. During power-down the integrating capacitors are isolated and hold
 their charge, so only the two OTAs have to recover.
 
 ```
@@ -25,7 +26,7 @@ their charge, so only the two OTAs have to recover.
 | `clkgen` | `xschem/clkgen.sch` | non-overlapping phases, break-before-make follow, hold and tie drivers |
 | `tgate`, `nswitch` | `xschem/` | signal-side transmission gate and OTA-side NMOS switch |
 | `caparray` | `xschem/caparray.sch` | every capacitor as unit cap_mim_m3_1 instances |
-| `biquad`, `coquill` | `spice/` | compositions, one supply branch for each block |
+| `biquad`, `coquill_core`, `coquill` | `spice/` | compositions, one supply branch for each block |
 | `coquill_seq` | `rtl/coquill_seq.sv` | wake sequencer, synthesised by Yosys to sky130_fd_sc_hd |
 
 The port contract, the phase table and the sequencer states are in
@@ -58,7 +59,6 @@ figure, because the ff run's wake time was not measured. With the input above
 mid-supply, the held capacitors lose charge when they reconnect: the first
 reading after RELEASE is 26 mV (tt) and 172 mV (ff) below the held value,
 and it recovers too slowly (see `doc/failures/wake-run-entry.rst`). The
-planted Rc fault is caught by the design-aim check of the loop margins. The
 model, logic and flow rows are not built yet.
 
 ![wake at tt](doc/wake_tt.png)
@@ -69,7 +69,7 @@ Both commands need the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`),
 xschem, Yosys, Icarus Verilog, ngspice and the `signoff` command.
 
     make          # builds every netlist from source, runs the whole filter at tt_027C_1v80
-    make check    # pytest, sequencer testbenches, generated-file checks, signoff run (its fault check runs the loop aim)
+    make check    # pytest, sequencer testbenches, generated-file checks, signoff run on each configuration
 
 `signoff` is the project's sign-off tool, and the project needs it to build
 its verdict. `make check` ends with `signoff run signoff/coquill.toml`, whose
