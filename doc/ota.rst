@@ -193,11 +193,11 @@ changes sign over a narrow band there and the unwrapped phase is ambiguous.
 Every state runs again with the path ten times weaker near the crossing, and
 ``dc_path_pm_shift_deg`` is the largest change of phase margin that results.
 
-The sweep runs from 1 mHz, far below the OTA's dominant pole, to 10 GHz at 40
+The sweep runs from 1 uHz, far below the OTA's dominant pole, to 10 GHz at 40
 points a decade. ``python3 -m coquill.loopgain`` unwraps the phase of each T
 from the low-frequency end and reads a margin only if:
 
-- T at 1 mHz lies within 10 deg of the positive real axis,
+- T at 1 uHz lies within 10 deg of the positive real axis,
 - |T| crosses 0 dB exactly once,
 - the unwrapped phase at that crossing is below zero, and
 - the phase there leads the minimum phase that |T| implies (Bode's gain-phase
@@ -235,6 +235,9 @@ and ff_125C_1v98, so only the integrating states print a swing figure
 (``swing1_v``, ``swing2_v``). It is the distance of the output from the nearer
 edge of ``vcm`` ± 0.5 V at the operating point.
 
+The figures below are from ``signoff sim signoff/coquill.toml loop kick`` at
+the three corners on 2026-12-25, without device bypass, on the schematic.
+
 =====================================  ==============  ==============  ==============
 Figure                                 tt_027C_1v80    ss_n40C_1v62    ff_125C_1v98
 =====================================  ==============  ==============  ==============
@@ -243,15 +246,15 @@ gm1_db                                 33.35           36.94           35.64
 pm2_deg, integrator 2                  75.01           79.15           69.60
 gm2_db                                 22.63           20.45           20.17
 pmf1_deg, follower 1                   82.27           85.74           77.08
-gmf1_db                                29.97           30.46           31.91
+gmf1_db                                29.97           30.47           31.91
 pmf2_deg, follower 2 with 10 pF        72.96           76.98           66.35
 gmf2_db                                18.87           18.97           16.91
-dc_path_pm_shift_deg                   0.0009          0.0004          0.0011
+dc_path_pm_shift_deg                   3.2e-5          2.7e-5          3.6e-5
 swing1_v, swing2_v                     0.49998         0.49993         0.49993
-ringing_int1                           7.5e-5          1.2e-4          4.4e-5
-ringing_int2                           1.8e-4          4.2e-4          5.7e-5
-ringing_fol1                           1.2e-6          3.1e-6          3.1e-7
-ringing_fol2                           5.5e-6          9.0e-6          1.9e-6
+ringing_int1                           7.4e-5          1.1e-4          0.023
+ringing_int2                           1.8e-4          4.1e-4          0.011
+ringing_fol1                           1.2e-5          4.9e-5          1.3e-3
+ringing_fol2                           1.2e-5          2.1e-4          2.3e-3
 =====================================  ==============  ==============  ==============
 
 With the planted fault ``cc_o2`` (Cc on ``o2``) pm2_deg reads -101.3, -116.1
