@@ -50,10 +50,10 @@ table of the README. The design targets at tt_027C_1v80 are a gain of
 .. image:: wake_tt.png
 
 The plot (``scripts/plot_wake.py`` on the wake records of the ``signoff run``
-that ``.ci/run`` made of commit a2fbbaf on 2026-12-25) shows the error at each
-ADC sampling instant after ``en`` rises at tt_027C_1v80. The charge lost at
-reconnection with the input above mid-supply is open (see the failure
-notes).
+that ``.ci/run`` made of commit 5df129f on 2026-12-25) shows the error at each
+ADC sampling instant after ``en`` rises, for both input signs at the three
+corners where they are worst. The charge lost at reconnection is open (see
+the failure notes).
 
 Simulation time
 ---------------

@@ -36,32 +36,48 @@ failure met so far has a short note in `doc/failures/`.
 ## Results
 
 All figures below come from the schematic (no layout is extracted yet), in
-the `signoff run signoff/coquill.toml` that `.ci/run` made of commit a2fbbaf
-on 2026-12-25. The macro is simulated whole, with the sequencer as the
-kit's cell transistors. `signoff/pending` lists every row that is not met.
+the `signoff run signoff/coquill.toml` that `.ci/run` made of commit 5df129f
+on 2026-12-25, which ended SIGNOFF OPEN. The macro is simulated whole: the
+wake benches run the sequencer as the kit's cell transistors, and the filter
+and offset benches hold its outputs at their RUN levels with a kit tie cell.
+`signoff/pending` lists every row that is not met.
 
 | Figure | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| gain at 10 kHz (dB) | -3.5 to -2.5 | -2.97 | -3.00 | -2.99 |
-| active supply current (uA) | 300 | 157 | | |
-| peak of v1 / vout for 0.2 V in (mV) | v1 at most vout | 131 / 147 | | |
+| gain at 10 kHz (dB) | -3.5 to -2.5 | -2.96 | -2.99 | -2.95 |
+| active supply current (uA) | 300 at tt | 156.9 | 150.3 | 162.7 |
+| peak of v1 / vout for 0.2 V in (mV) | v1 at most vout | 131 / 147 | 130 / 146 | 132 / 148 |
 | phase margin, integrators 1 / 2 (deg) | 50 | 82.8 / 75.0 | 82.7 / 79.2 | 78.7 / 69.6 |
-| gain margin, integrators 1 / 2 (dB) | 8 | 33.4 / 22.6 | 37.0 / 20.4 | 35.7 / 20.2 |
+| gain margin, integrators 1 / 2 (dB) | 8 | 33.4 / 22.6 | 36.9 / 20.5 | 35.6 / 20.2 |
 | phase margin, followers 1 / 2 (deg) | 50 | 82.3 / 73.0 | 85.7 / 77.0 | 77.1 / 66.3 |
-| gain margin, followers 1 / 2 (dB) | 8 | 30.0 / 18.9 | 30.6 / 19.0 | 31.9 / 16.9 |
-| power-down current (uA), bench printout | 2 at ff | 0.05 | 0.04 | 0.21 |
-| wake-up time, input vcm + 0.5 V (us) | 20 | not settled (-5.3 mV at 20 us) | 6.73 | not settled (-54 mV at 20 us) |
-| wake-up time, input vcm - 0.5 V (us) | 20 | 5.60 | | |
-| output offset sigma (mV) | 5 | not run | | |
+| gain margin, followers 1 / 2 (dB) | 8 | 30.0 / 18.9 | 30.5 / 19.0 | 31.9 / 16.9 |
+| ringing left after 1 us, worst loop state | 0.1 | 1.8e-4 | 4.1e-4 | 0.023 |
+| power-down current (uA) | 2 at ff | 0.054 | 0.043 | 0.211 |
+| wake-up time, input vcm + 0.5 V (us) | 20 | 18.09 | 5.72 | not settled: 25.90, 14 mV off at the end |
+| wake-up time, input vcm - 0.5 V (us) | 20 | 5.18 | 5.06 | not settled: 25.90, 69 mV off at the end |
+| output offset sigma, 30 samples (mV) | 5 at tt | 2.74 | | |
 
-The power-down currents are the wake deck's printout. The row itself has no
-figure, because the ff run's wake time was not measured. With the input above
-mid-supply, the held capacitors lose charge when they reconnect: the first
-reading after RELEASE is 26 mV (tt) and 172 mV (ff) below the held value,
-and it recovers too slowly (see `doc/failures/wake-run-entry.rst`). The
-model, logic and flow rows are not built yet.
+The wake records end 25.9 us after `en` rises, so an output that has not
+settled by then prints that length as its wake-up time. With either input
+sign, the held capacitors lose charge when they reconnect after power-down
+(see `doc/failures/wake-run-entry.rst`), and at ff_125C_1v98 the output is
+still far off at the end of the record. The power-down current at
+ff_125C_1v98 is 0.172 uA in the sequencer and 0.037 uA in `clkgen`. The
+planted fault (Cc joined to the stage-2 output) is caught by row
+pm_integrator2. The model, logic and flow rows are not built yet.
 
-![wake at tt](doc/wake_tt.png)
+![wake after power-down](doc/wake_tt.png)
+
+The run took 17 min 55 s on 8 cores and 6,255 CPU-s in all. ngspice time of
+each bench, from its run logs:
+
+| Bench | Runs | CPU-s in all | Longest run (s) |
+|---|---|---|---|
+| wake | 3 | 2,164 | 728 |
+| wake_below | 3 | 2,082 | 710 |
+| offset | 30 | 1,120 | 45 |
+| filter | 3 | 451 | 167 |
+| loop, kick | 3 each | not printed by the decks | |
 
 ## Commands
 
