@@ -33,8 +33,8 @@ vonb on_b 0 0
 
 * BIQUAD, LOOPS CLOSED
 xbq vdd vdd vdd 0 vin vcm vgnd v1 v1 vout vout a1 a2 ib1 ib2
-+ on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b biquad
-xbias vdd 0 ibias ib1 ib2 vgnd on on_b bias
++ il1 il2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b biquad
+xbias vdd 0 ibias ib1 ib2 vgnd on on_b il1 il2 bias
 cload vout 0 10p
 cwire_ib1 ib1 0 20f
 cwire_ib2 ib2 0 20f

@@ -123,6 +123,52 @@ without the dummy on the plate side would lose about 0.27 mV. Its injection
 on the plate would then be uncancelled, which we estimate at about 0.2 mV on
 2.25 pF. That variant was not built.
 
+Current-limited reconnection
+----------------------------
+
+``limiter`` is the first path from each output plate (``ca_b``, ``cb_b``) to
+its OTA output. It closes at RELEASE, a period before the main tgates, and
+limits the current that the plate gives up while the OTA slews from ``vgnd``
+to the held voltage. That current comes out of the virtual-ground node
+through the integrating capacitor, so it sets how far the virtual ground
+dips. With about 0.3 pF on that node and up to 0.6 us of slewing for the
+second OTA with its 10 pF, a dip of 0.25 V allows about 0.15 uA. A resistor
+would have to be several MΩ for that, and its pole with the plate would sit
+inside the loop, so the limit comes from a saturated PMOS whose gate follows
+the plate.
+
+MREP is a diode from the plate ``p`` to the gate line ``g``, which a 50 nA sink
+in ``bias`` pulls down through MSINK while the path is enabled. MLIM, twice
+MREP, then passes at most about 100 nA from the plate to the OTA output,
+whatever the plate voltage. Once the output has caught up, MLIM leaves
+saturation and the loop closes through it. Both devices are lvt with their
+well on the plate, so that they still conduct for plates near ``vgnd`` at
+ss_n40C_1v62. While the path is disabled MRES ties ``g`` to the plate, so
+MLIM starts off, and the series tgate on the OTA side keeps the plate's own
+nodes at the plate voltage through power-down.
+
+======  ===============  ======  ======  ========================================
+Device  Model            W (um)  L (um)  Reason
+======  ===============  ======  ======  ========================================
+MLIM    pfet_01v8_lvt    0.84    4       twice MREP, limit of about 100 nA
+MREP    pfet_01v8_lvt    0.42    4       replica diode, one Vsg below the plate
+MRES    pfet_01v8_lvt    0.42    0.5     ties g to the plate while disabled
+MSINK   nfet_01v8        0.42    0.5     passes the bias sink only when enabled
+MN, MP  as ``tgate``                     series switch on the OTA side
+======  ===============  ======  ======  ========================================
+
+The n-well of MLIM, MREP and MRES sits on the plate and is entered as its
+junction capacitance (4 fF), because the cell netlist reads no bare diode.
+
+Tie switch
+----------
+
+``tieswitch`` is a ``tgate`` with 200 kΩ of res_high_po (0.35 um by 200 um)
+on its ``vcm`` side. In power-down the ties hold every OTA input and output at
+``vcm``. The output tie must move the 10 pF load by up to 0.5 V, and the
+resistor keeps that current under 2.5 uA, with a time constant of 2 us
+against the 100 us of power-down.
+
 Capacitor array
 ---------------
 

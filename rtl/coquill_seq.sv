@@ -35,21 +35,23 @@ module coquill_seq #(
   // STATE ENCODING
   // Each output is a flip-flop bit or a gate of bits that no transition
   // changes together, so the switch controls cannot glitch.
+  localparam int DOWN_BIT = 5;    // tells STOP_HOLD from STOP_MAIN
   localparam int FOLLOW_BIT = 4;  // follow allowed, and OFF with the ties bit
   localparam int HOLD_BIT = 3;    // hold_main
   localparam int RUN_BIT = 2;     // clk_en
   localparam int TIES_BIT = 1;    // ties, and OFF with the follow bit
-  localparam int STOP_BIT = 0;    // tells STOP_HOLD from RELEASE
+  localparam int STOP_BIT = 0;    // tells STOP_MAIN from RELEASE
 
-  typedef enum logic [4:0] {
-    OFF       = 5'b11010,
-    CLEAR     = 5'b10000,
-    WAKE      = 5'b11000,
-    RELEASE   = 5'b01000,
-    RUN       = 5'b00100,
-    STOP      = 5'b00001,
-    STOP_HOLD = 5'b01001,
-    STOP_TIES = 5'b01011
+  typedef enum logic [5:0] {
+    OFF       = 6'b011010,
+    CLEAR     = 6'b010000,
+    WAKE      = 6'b011000,
+    RELEASE   = 6'b001000,
+    RUN       = 6'b000100,
+    STOP      = 6'b000001,
+    STOP_MAIN = 6'b001001,
+    STOP_HOLD = 6'b101001,
+    STOP_TIES = 6'b101011
   } state_t;
 
   state_t state, state_next;
@@ -150,7 +152,8 @@ module coquill_seq #(
         else if (count == '0) ready_next = 1'b1;
         else count_next = count - 1'b1;
 
-      STOP: state_next = STOP_HOLD;
+      STOP: state_next = STOP_MAIN;
+      STOP_MAIN: state_next = STOP_HOLD;
       STOP_HOLD: state_next = STOP_TIES;
       STOP_TIES: state_next = OFF;
       default: state_next = OFF;
@@ -175,11 +178,14 @@ module coquill_seq #(
   assign bias_en = awake | ~off;
   assign follow = awake & state[FOLLOW_BIT];
   assign hold_main = state[HOLD_BIT];
-  // hold falls with follow on the edge into RELEASE (only the follow bit
-  // changes there); clkgen opens the follower before it closes the weak
-  // reconnect. RELEASE is the one state with the hold bit and none of the
-  // follow, ties and stop bits, so no transition glitches hold.
-  assign hold = state[HOLD_BIT] & (state[FOLLOW_BIT] | state[TIES_BIT] | state[STOP_BIT]);
+  // The main reconnection opens a period before the current-limited one, so
+  // that the loop still holds each virtual ground while the large switch
+  // injects its charge. hold falls with follow on the edge into RELEASE (only
+  // the follow bit changes there), and clkgen opens the follower before it
+  // closes the current-limited path. RELEASE and STOP_MAIN are the states
+  // with the hold bit and none of the follow, ties and down bits, so no
+  // transition glitches hold.
+  assign hold = state[HOLD_BIT] & (state[FOLLOW_BIT] | state[TIES_BIT] | state[DOWN_BIT]);
   assign clear = state[FOLLOW_BIT] & ~state[HOLD_BIT];
   assign ties = state[TIES_BIT] & ~follow;
   assign clk_en = state[RUN_BIT];

@@ -3,7 +3,7 @@
 * output. The top level joins each pair into one net.
 
 .subckt biquad vdd_ota1 vdd_ota2 vdd_sw vss vin vcm vgnd v1 v1_ota vout vout_ota
-+ a1 a2 ib1 ib2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b
++ a1 a2 ib1 ib2 il1 il2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b
 + hv hv_b hm hm_b tie tie_b
 
 * AMPLIFIERS
@@ -14,11 +14,12 @@ xota2 vdd_ota2 vss vgnd a2 vout_ota ib2 on on_b ota
 xcap ca_t ca_b cb_t cb_b c1_t c1_b c2_t c2_b c3_t c3_b c4_t c4_b caparray
 
 * FIRST INTEGRATOR HOLD SWITCHES
+* At RELEASE the output plate is joined to the OTA output through the limiter,
+* which draws at most about 150 nA from the plate while the OTA slews to it,
+* so the virtual ground dips by less than 0.25 V and its charge stays put. The
+* main tgates close at RUN entry and open a period before hv at power-down.
 xhv1 ca_t a1 hv hv_b vss nswitch
-xhw1_1 v1 hw1_1 hv hv_b vdd_sw vss tgate
-xhw1_2 hw1_1 hw1_2 hv hv_b vdd_sw vss tgate
-xhw1_3 hw1_2 hw1_3 hv hv_b vdd_sw vss tgate
-xhw1_4 hw1_3 ca_b hv hv_b vdd_sw vss tgate
+xlim1 ca_b v1 il1 hv hv_b vdd_sw vss limiter
 xhm1_1 v1 ca_b hm hm_b vdd_sw vss tgate
 xhm1_2 v1 ca_b hm hm_b vdd_sw vss tgate
 xhm1_3 v1 ca_b hm hm_b vdd_sw vss tgate
@@ -30,10 +31,7 @@ xhm1_8 v1 ca_b hm hm_b vdd_sw vss tgate
 
 * SECOND INTEGRATOR HOLD SWITCHES
 xhv2 cb_t a2 hv hv_b vss nswitch
-xhw2_1 vout hw2_1 hv hv_b vdd_sw vss tgate
-xhw2_2 hw2_1 hw2_2 hv hv_b vdd_sw vss tgate
-xhw2_3 hw2_2 hw2_3 hv hv_b vdd_sw vss tgate
-xhw2_4 hw2_3 cb_b hv hv_b vdd_sw vss tgate
+xlim2 cb_b vout il2 hv hv_b vdd_sw vss limiter
 xhm2_1 vout cb_b hm hm_b vdd_sw vss tgate
 xhm2_2 vout cb_b hm hm_b vdd_sw vss tgate
 xhm2_3 vout cb_b hm hm_b vdd_sw vss tgate
@@ -46,10 +44,10 @@ xhm2_8 vout cb_b hm hm_b vdd_sw vss tgate
 * FOLLOWERS AND TIES
 xfol1 v1 a1 fol fol_b vdd_sw vss tgate
 xfol2 vout a2 fol fol_b vdd_sw vss tgate
-xtie_v1 v1 vcm tie tie_b vdd_sw vss tgate
-xtie_a1 a1 vcm tie tie_b vdd_sw vss tgate
-xtie_vout vout vcm tie tie_b vdd_sw vss tgate
-xtie_a2 a2 vcm tie tie_b vdd_sw vss tgate
+xtie_v1 v1 vcm tie tie_b vdd_sw vss tieswitch
+xtie_a1 a1 vcm tie tie_b vdd_sw vss tieswitch
+xtie_vout vout vcm tie tie_b vdd_sw vss tieswitch
+xtie_a2 a2 vcm tie tie_b vdd_sw vss tieswitch
 
 * INPUT CAPACITOR C1
 xc1_in vin c1_b p1 p1_b vdd_sw vss tgate

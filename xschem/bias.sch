@@ -12,6 +12,8 @@ C {devices/opin.sym} -600 -100 0 0 {name=p5 lab=ib2}
 C {devices/opin.sym} -600 -60 0 0 {name=p6 lab=vgnd}
 C {devices/ipin.sym} -600 0 0 0 {name=p7 lab=en}
 C {devices/ipin.sym} -600 40 0 0 {name=p8 lab=en_b}
+C {devices/iopin.sym} -600 80 0 0 {name=p9 lab=il1}
+C {devices/iopin.sym} -600 120 0 0 {name=p10 lab=il2}
 T {REFERENCE INPUT} -300 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -330 0 1 {name=l1 lab=ibias}
@@ -111,3 +113,27 @@ C {devices/lab_pin.sym} 1600 -70 0 0 {name=l59 lab=vss}
 C {devices/capa.sym} 1600 100 0 0 {name=Cwire_vgnd m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1600 70 0 0 {name=l60 lab=vgnd}
 C {devices/lab_pin.sym} 1600 130 0 0 {name=l61 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M12 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -330 0 1 {name=l200 lab=il1}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l201 lab=ref}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=l202 lab=il1_s}
+C {devices/lab_pin.sym} 1620 -300 0 1 {name=l203 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M13 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l204 lab=il1_s}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l205 lab=ref}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l207 lab=vss}
+T {limiter sink, 50 nA: two in series
+make W/L 1/95, the unit's density} 1650 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M14 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -330 0 1 {name=l208 lab=il2}
+C {devices/lab_pin.sym} 1980 -300 0 0 {name=l209 lab=ref}
+C {devices/lab_pin.sym} 2020 -270 0 1 {name=l210 lab=il2_s}
+C {devices/lab_pin.sym} 2020 -300 0 1 {name=l211 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=M15 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -130 0 1 {name=l212 lab=il2_s}
+C {devices/lab_pin.sym} 1980 -100 0 0 {name=l213 lab=ref}
+C {devices/lab_pin.sym} 2020 -70 0 1 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 2020 -100 0 1 {name=l215 lab=vss}
+T {limiter sink, 50 nA: two in series
+make W/L 1/95, the unit's density} 2050 -345 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ vmeter1 pin1 ib1 0
 vpin2 ib2 0 {vdd - 0.8}
 
 * BLOCK
-x1 vdd 0 ibias ib1 ib2 vgnd en en_b bias
+x1 vdd 0 ibias ib1 ib2 vgnd en en_b il1 il2 bias
 
 .control
 dc vpin1 0 1.6 0.005

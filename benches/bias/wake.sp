@@ -28,7 +28,7 @@ xload2 ib2 ib2 ota2 vdd_ota sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=
 xload_vgnd vgnd 0 sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
 
 * BLOCK
-x1 vdd_bias 0 ibias ib1 ib2 vgnd en en_b bias
+x1 vdd_bias 0 ibias ib1 ib2 vgnd en en_b il1 il2 bias
 
 .control
 tran 5n 30u

@@ -208,10 +208,10 @@ module coquill_seq_tb;
       expect_change(READY, 1'b0, stop);
     end
     expect_change(CLK_EN, 1'b0, stop);
-    expect_change(HOLD, 1'b1, stop + PERIOD);
     expect_change(HOLD_MAIN, 1'b1, stop + PERIOD);
-    expect_change(TIES, 1'b1, stop + 2 * PERIOD);
-    off_entry = stop + 3 * PERIOD;
+    expect_change(HOLD, 1'b1, stop + 2 * PERIOD);
+    expect_change(TIES, 1'b1, stop + 3 * PERIOD);
+    off_entry = stop + 4 * PERIOD;
     if (!restart) expect_change(BIAS_EN, 1'b0, off_entry);
     expect_gated(start, off_entry);
   endtask
