@@ -39,8 +39,10 @@ runt pulse at ff_125C_1v98.
 Static controls
 ~~~~~~~~~~~~~~~
 
-``fol``, ``tie`` and ``on`` are buffered copies of ``follow``, ``ties`` and
-``bias_en``. ``hv`` is ``not hold``, but it may only rise once ``fol`` has
+``fol`` and ``on`` are buffered copies of ``follow`` and ``bias_en``.
+``tie`` is ``ties`` gated by ``on`` having been low for two gaps, so that a
+tie never closes on a live OTA, also when a reset drops ``bias_en`` and raises
+``ties`` on the same edge. It opens as soon as ``on`` rises. ``hv`` is ``not hold``, but it may only rise once ``fol`` has
 been low for a gap made by the same slow stages as the phase gap, taken from
 the ``fol`` output pin. While ``clear`` is 1 this wait is skipped. ``clear``
 itself is held for two gaps after it falls, which keeps ``hv`` high when

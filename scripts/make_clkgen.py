@@ -162,11 +162,20 @@ for phase, other, request in (("p1", "p2", ("clk_buf", "latch")), ("p2", "p1", (
     delay(phase, f"{phase}_clear", f"{phase}_gap", length=4, invert=True, why="L 4 slow stages set the non-overlap gap")
 
 place.row(2700, "STATIC CONTROLS")
-for control, out in (("follow", "fol"), ("ties", "tie"), ("bias_en", "on")):
+for control, out in (("follow", "fol"), ("bias_en", "on")):
     inv(control, f"{control}_b")
     inv(f"{control}_b", f"{control}_buf", PRE_N, PRE_P, "stronger, so the complement keeps up")
     driver(f"{control}_b", out)
     driver(f"{control}_buf", f"{out}_b")
+
+place.row(3150, "TIES AFTER THE OTAS ARE OFF")
+delay("on", "on_delayed1", "on_gap1", length=4, why="two gaps, so the OTAs are off before a tie closes")
+delay("on_delayed1", "on_delayed", "on_gap2", length=4)
+nor2("on", "on_delayed", "on_settled", "1 once on has been low for two gaps")
+nand2("ties", "on_settled", "tie_int_b", "a tie never closes on a live OTA, nor on the edge that drops bias_en")
+inv("tie_int_b", "tie_int", PRE_N, PRE_P, "stronger, so the complement keeps up")
+driver("tie_int_b", "tie")
+driver("tie_int", "tie_b")
 
 place.row(3600, "HOLD BREAK BEFORE MAKE")
 delay("fol", "fol_delayed", "fol_gap", length=4, why="same slow stages as the phase gap")
