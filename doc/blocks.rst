@@ -80,6 +80,8 @@ ib2      out    5 uA sink for the second OTA
 vgnd     out    about 0.35 V, decoupled
 en       in     1 runs the block
 en_b     in     complement of en
+il1      out    50 nA sink for the first limiter
+il2      out    50 nA sink for the second limiter
 =======  =====  ==================================================
 
 ``clkgen``: two non-overlapping phases with early phases and complements,
@@ -131,6 +133,13 @@ vss      in     substrate
 ``nswitch``: NMOS switch for the OTA side, with half-size dummies on both
 terminals. Ports ``a b g g_b vss``.
 
+``limiter``: the current-limited first reconnection of an output plate.
+Ports ``p o il en en_b vdd vss``: the plate, the OTA output, the 50 nA sink
+from ``bias``, the enable and its complement, the supplies.
+
+``tieswitch``: a ``tgate`` with 200 kΩ in series on terminal ``b``. Ports as
+``tgate``.
+
 ``caparray``: every capacitor of the biquad as repeated unit cap_mim_m3_1
 instances. Ports ``ca_t ca_b cb_t cb_b c1_t c1_b c2_t c2_b c3_t c3_b c4_t
 c4_b``, where ``_t`` is the top plate (MIM top, the kit's c0 terminal) and
@@ -154,6 +163,7 @@ WAKE       1        1       1     1          0      0     0       after N_WAKE c
 RELEASE    1        0       0     1          0      0     0       next edge
 RUN        1        0       0     0          0      0     1       synchronised ``en`` low
 STOP       1        0       0     0          0      0     0       next edge
+STOP_MAIN  1        0       0     1          0      0     0       next edge
 STOP_HOLD  1        0       1     1          0      0     0       next edge
 STOP_TIES  1        0       1     1          0      1     0       next edge, to OFF
 =========  =======  ======  ====  =========  =====  ====  ======  ==========================
@@ -171,6 +181,15 @@ time: ``hv`` rises at least 10 ns after ``fol`` has fallen. This departs from
 the plan, which let ``hold`` fall inside RELEASE on a later edge. Half a
 period with the follower open and the capacitors still isolated leaves each
 OTA without feedback, and its output heads for a rail before the plates
-reconnect. The weak output-plate switches (``hv``) reconnect first, and the
-main ones (``hm``) follow one cycle later at the entry of RUN, so the OTAs
-slew through the weak string while the virtual ground stays inside the rails.
+reconnect. The current-limited paths (``limiter``, on ``hv``) reconnect
+first, and the main tgates (``hm``) follow one cycle later at the entry of
+RUN, so each OTA slews to its plate while its virtual ground stays inside
+the rails. At power-down the main tgates open one cycle before ``hv``
+(STOP_MAIN), while the loop still holds each virtual ground through the
+limiter. Opened together, the charge that the main tgates release onto the
+output plate moved the virtual ground by 62 mV just before the plate was
+isolated, an error of 8 mV on CB at ff_125C_1v98.
+
+``clkgen`` closes a tie only once ``on`` has been low for two gaps, so that
+no tie meets a live OTA, also when a reset drops ``bias_en`` and raises
+``ties`` on the same edge.
