@@ -49,22 +49,38 @@ def command_ota(args, out):
         ("Ro2", s.ro2, "Ohm"), ("Co2", s.co2, "F"), ("Cc", s.cc, "F"), ("Rc", s.rc, "Ohm"), ("Cin", s.cin, "F"),
     ):
         print(f"{label} = {_engineering(value, unit)}", file=out)
-    print(f"gmf*Rc = {s.gmf * s.rc:.3f} (at least 1)", file=out)
+    print(f"gmf*Rc = {s.gmf * s.rc:.3f} (at least 1; relation (3) assumes exactly 1)", file=out)
     print(f"GBW = gm1/Cc = {_engineering(design_ota.gbw_hz(s.gm1, s.cc), 'Hz')}", file=out)
     bound = design_ota.bound_hz(s.co2, s.ro2)
     print(f"bound 1/(Co2 Ro2) = {_engineering(bound, 'Hz')} (GBW/bound {design_ota.gbw_hz(s.gm1, s.cc) / bound:.3f})", file=out)
+    print(f"Co1 = {_engineering(s.co1, 'F')}, pole Co1 Rc at {_engineering(1 / (2 * math.pi * s.co1 * s.rc), 'Hz')}", file=out)
+    for label, value in (("fold node f2", s.pole_direct), ("fold node f1", s.pole_fold),
+                         ("mirror node m", s.pole_mirror), ("mirror cascode pc2", s.pole_cascode)):
+        print(f"pole at {label}: {_engineering(value / (2 * math.pi), 'Hz')}", file=out)
     print("loads: output capacitance plus the feedback capacitor in series with inm, from "
           + _units_line(units), file=out)
     print(f"output capacitance: {_engineering(design_ota.FIRST_OUTPUT_F, 'F')} on the first integrator, "
           f"{_engineering(design_ota.ADC_F + design_ota.SECOND_OUTPUT_F, 'F')} on the second, "
           f"{_engineering(design_ota.FOLLOWER_SMALL_F, 'F')} and {_engineering(design_ota.ADC_F, 'F')} on the followers", file=out)
-    print(f"{'case':12} {'beta':>6} {'CL':>10} {'PM (relation)':>14} {'zeta':>7}", file=out)
+    bench = design_ota.bench_margins(args.bench, corner.name) if args.bench else None
+    print("PM (3) is the reference's relation; PM (poles) is the phase of T with the stage-1 poles at its unity-gain frequency", file=out)
+    head = f"{'case':12} {'beta':>6} {'CL':>10} {'PM (3)':>8} {'PM (poles)':>11} {'UGF':>10} {'zeta':>7}"
+    print(head + (f" {'bench':>7} {'(3)-bench':>10} {'poles-bench':>12}" if bench else ""), file=out)
     for case in items:
-        print(f"{case.name:12} {case.beta:6.3f} {_engineering(case.load, 'F'):>10} {case.phase_margin:11.1f} deg {case.zeta:7.3f}", file=out)
+        line = (f"{case.name:12} {case.beta:6.3f} {_engineering(case.load, 'F'):>10} {case.relation:8.1f} "
+                f"{case.phase_margin:11.1f} {_engineering(case.ugf_hz, 'Hz'):>10} {case.zeta:7.3f}")
+        if bench:
+            line += (f" {bench[case.name]:7.1f} {case.relation - bench[case.name]:+10.1f}"
+                     f" {case.phase_margin - bench[case.name]:+12.1f}")
+        print(line, file=out)
     low_pm = design_ota.worst(items, lambda c: c.phase_margin)
     low_zeta = design_ota.worst(items, lambda c: c.zeta)
-    print(f"worst phase margin: {low_pm.name} ({low_pm.phase_margin:.1f} deg)", file=out)
+    print(f"worst phase margin: {low_pm.name} ({low_pm.phase_margin:.1f} deg with the poles)", file=out)
     print(f"worst damping: {low_zeta.name} (zeta {low_zeta.zeta:.3f})", file=out)
+    if bench:
+        for label, margin in (("relation (3)", lambda c: c.relation), ("with the poles", lambda c: c.phase_margin)):
+            case, difference = design_ota.largest_difference(items, bench, margin)
+            print(f"largest difference from the loop bench, {label}: {case.name} ({difference:+.1f} deg)", file=out)
     return 0
 
 
@@ -90,6 +106,8 @@ def parser():
     ota.add_argument("--corner", required=True)
     ota.add_argument("--netlist", default=OTA_NETLIST)
     ota.add_argument("--keep", help="folder that keeps the ngspice deck")
+    ota.add_argument("--bench", help="values.csv of a signoff sim run of the loop bench at the same corner, "
+                                     "to print the difference from its phase margins")
     ota.set_defaults(run=command_ota)
 
     switch = commands.add_parser("switch", help="transmission-gate on-resistance across vcm +/- 0.5 V")

@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 from dataclasses import dataclass, field
@@ -16,11 +17,17 @@ OUTPUT3 = "MO3"
 FEEDFORWARD = "MF"
 MILLER_CAP = "CC"
 MILLER_RES = "RC"
+STAGE1_NET = "o1"
 STAGE2_NET = "o2"
 INPUT_NET = "inm"
+MIRROR_INPUT = "MP1"   # gate at the mirror node, its diode through MPC1
+MIRROR_NET = "m"
+FOLD_DIRECT = "f2"     # fold node that feeds o1 through MC2
+FOLD_MIRRORED = "f1"   # fold node that feeds the mirror through MC1
+MIRROR_OUTPUT = "pc2"  # cascode source between MP2 and MPC2
 
 MOS_VALUES = (
-    "gm", "gds", "id",
+    "gm", "gds", "gmbs", "id",
     "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb",
     "csg", "csd", "css", "csb", "cbg", "cbd", "cbs", "cbb",
     "capbd", "capbs", "cgso", "cgdo", "cgbo",
@@ -175,7 +182,7 @@ def node_capacitance(devices, mos, net):
 
 
 def node_conductance(devices, mos, net):
-    """Small-signal conductance of the devices that drain into a net."""
+    """Small-signal conductance at a net: drains (diodes with their gm) and cascode sources."""
     total = 0.0
     for device in devices.values():
         if not device.is_mos:
@@ -186,6 +193,8 @@ def node_conductance(devices, mos, net):
             total += values["gds"]
             if g == net:
                 total += values["gm"]
+        elif s == net and d != net:
+            total += values["gm"] + values["gmbs"] + values["gds"]
     if total <= 0:
         raise DesignError(f"no conductance at {net}")
     return total
@@ -212,6 +221,59 @@ def damping(gm2, gm3, co2, cl, ro2):
     return math.sqrt(cl / (gm2 * gm3 * co2)) / (2 * ro2)
 
 
+# LOOP GAIN WITH THE STAGE-1 POLES
+def loop_factors(stage, beta, cl, omega):
+    """The factors of T(j omega), from the reference's transfer function (1) with gmf Rc left free.
+
+    The numerator keeps the s^2 term that gmf Rc = 1 removes, and the pole at
+    Co1 Rc stays. The folded cascode splits the signal current in two halves:
+    one reaches o1 through the fold node f2, the other through f1, the mirror
+    node and the mirror's cascode node, so the mirror path is a doublet.
+    Returns the integrator term and the factors that multiply it.
+    """
+    s = 1j * omega
+    g = stage
+    product = g.gm2 * g.gm3
+    b1 = g.cc * g.rc + g.cc * (g.gmf * g.rc - 1) / (product * g.ro2)
+    b2 = (g.gmf * g.rc - 1) * g.cc * g.co2 / product
+    a1 = cl / (product * g.ro2)
+    a2 = g.co2 * cl / product
+    direct = 0.5 / (1 + s / g.pole_direct)
+    mirrored = 0.5 / ((1 + s / g.pole_fold) * (1 + s / g.pole_mirror) * (1 + s / g.pole_cascode))
+    integrator = beta * g.gm1 / (s * g.cc)
+    return integrator, [1 + s * b1 + s * s * b2, 1 / (1 + s * a1 + s * s * a2), 1 / (1 + s * g.co1 * g.rc), direct + mirrored]
+
+
+def loop_gain(stage, beta, cl, omega):
+    integrator, factors = loop_factors(stage, beta, cl, omega)
+    return integrator * math.prod(factors)
+
+
+def loop_phase_deg(stage, beta, cl, omega):
+    """Phase of T summed factor by factor, so that it never wraps."""
+    _, factors = loop_factors(stage, beta, cl, omega)
+    return -90.0 + sum(math.degrees(cmath.phase(factor)) for factor in factors)
+
+
+def crossing(stage, beta, cl, low=1e3, high=1e13):
+    """Unity-gain angular frequency of T, by bisection on log frequency."""
+    if not abs(loop_gain(stage, beta, cl, low)) > 1 > abs(loop_gain(stage, beta, cl, high)):
+        raise DesignError(f"|T| does not fall through 1 between {low:g} and {high:g} rad/s")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop_gain(stage, beta, cl, middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def margin_with_poles(stage, beta, cl):
+    """(unity-gain frequency in Hz, phase margin in deg) of T with the stage-1 poles."""
+    omega = crossing(stage, beta, cl)
+    return omega / (2 * math.pi), 180.0 + loop_phase_deg(stage, beta, cl, omega)
+
+
 @dataclass
 class Case:
     name: str
@@ -220,7 +282,9 @@ class Case:
     output: float     # F, at the output
     beta: float = 0.0
     load: float = 0.0
-    phase_margin: float = 0.0
+    relation: float = 0.0      # deg, the reference's relation (3)
+    phase_margin: float = 0.0  # deg, loop_gain with the stage-1 poles
+    ugf_hz: float = 0.0
     zeta: float = 0.0
     extras: dict = field(default_factory=dict)
 
@@ -279,6 +343,21 @@ class Stages:
     cc: float
     rc: float
     cin: float
+    co1: float = 0.0
+    pole_direct: float = math.inf   # rad/s, each pole of the stage-1 paths
+    pole_fold: float = math.inf
+    pole_mirror: float = math.inf
+    pole_cascode: float = math.inf
+
+
+def pole(devices, mos, net, conductance=None):
+    """Pole of a node in rad/s, from its own conductance unless one is given."""
+    capacitance = node_capacitance(devices, mos, net)
+    if capacitance <= 0:
+        raise DesignError(f"no capacitance at {net}")
+    if conductance is None:
+        conductance = node_conductance(devices, mos, net)
+    return conductance / capacitance
 
 
 def stages(devices, op):
@@ -300,14 +379,73 @@ def stages(devices, op):
     )
 
 
+def add_stage1_poles(stage, devices, op):
+    """The fold, mirror and cascode poles, and the capacitance at o1."""
+    mos = op["mos"]
+    if MIRROR_INPUT not in mos:
+        raise DesignError(f"device {MIRROR_INPUT} missing from the OTA netlist")
+    stage.co1 = node_capacitance(devices, mos, STAGE1_NET)
+    stage.pole_direct = pole(devices, mos, FOLD_DIRECT)
+    stage.pole_fold = pole(devices, mos, FOLD_MIRRORED)
+    # MP1 holds the mirror node through its cascode, so its gm sets the pole
+    # although it is not wired as a diode.
+    stage.pole_mirror = pole(devices, mos, MIRROR_NET, mos[MIRROR_INPUT]["gm"])
+    stage.pole_cascode = pole(devices, mos, MIRROR_OUTPUT)
+    return stage
+
+
 def evaluate(stage, items):
     """Each case with the loop's transconductance scaled by its feedback factor."""
     for case in items:
         load_case(case, stage.cin)
         gm1 = case.beta * stage.gm1
-        case.phase_margin = phase_margin_deg(gm1, stage.gm2, stage.gm3, stage.cc, stage.co2, case.load, stage.ro2)
+        case.relation = phase_margin_deg(gm1, stage.gm2, stage.gm3, stage.cc, stage.co2, case.load, stage.ro2)
+        case.ugf_hz, case.phase_margin = margin_with_poles(stage, case.beta, case.load)
         case.zeta = damping(stage.gm2, stage.gm3, stage.co2, case.load, stage.ro2)
     return items
+
+
+# BENCH FIGURES
+BENCH_ROWS = {"integrator1": "pm_integrator1", "integrator2": "pm_integrator2",
+              "follower1": "pm_follower1", "follower2": "pm_follower2"}
+
+
+def bench_margins(path, corner_name):
+    """Phase margins of the loop bench at one corner, from the values.csv that signoff sim writes."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise DesignError(f"cannot read {path}: {error}") from None
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise DesignError(f"{path} has no header row,where,value")
+    found = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        if len(fields) < 3:
+            raise DesignError(f"{path}:{number}: short line")
+        if fields[1] != corner_name or fields[0] not in BENCH_ROWS.values():
+            continue
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise DesignError(f"{path}:{number}: {fields[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DesignError(f"{path}:{number}: {fields[0]} is not finite")
+        found[fields[0]] = value
+    missing = [row for row in BENCH_ROWS.values() if row not in found]
+    if missing:
+        raise DesignError(f"{path} has no {', '.join(missing)} at {corner_name}")
+    return {case: found[row] for case, row in BENCH_ROWS.items()}
+
+
+def largest_difference(items, bench, margin=lambda case: case.phase_margin):
+    """(case, its margin minus the bench's) of the case where they differ most."""
+    if not items:
+        raise DesignError("no cases to compare")
+    missing = [case.name for case in items if case.name not in bench]
+    if missing:
+        raise DesignError(f"the loop bench has no margin of {', '.join(missing)}")
+    return max(((case, margin(case) - bench[case.name]) for case in items), key=lambda pair: abs(pair[1]))
 
 
 def analyse(corner_name, netlist_path, units=ztransfer.WORKING_SET, keep=None):
@@ -316,5 +454,5 @@ def analyse(corner_name, netlist_path, units=ztransfer.WORKING_SET, keep=None):
     devices = parse_netlist(subckt)
     output = design_spice.run(op_deck(corner, subckt, devices), keep=keep)
     op = read_op(output, devices)
-    stage = stages(devices, op)
+    stage = add_stage1_poles(stages(devices, op), devices, op)
     return corner, op, stage, evaluate(stage, cases(units))

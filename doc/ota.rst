@@ -44,8 +44,16 @@ has about 0.28 V across it. ``ib`` sits at 0.44 V at ss_n40C_1v62, above the
 
 With ``en`` low and ``en_b`` high, KP1 to KP4 pull ``ib``, ``vbpc``, ``m`` and
 ``g3`` to ``vdd``, and KN1 to KN3 pull ``vbn``, ``o1`` and ``o2`` to ``vss``.
-``vbc`` and ``xpc`` follow through RB1 and RB2. Every supply path then holds a
-pfet_01v8 or nfet_01v8 with Vgs = 0. The cell holds no tie to ``vcm``.
+``vbc`` and ``xpc`` follow through RB1 and RB2. KP5 and KP6 pull the mirror's
+cascode nodes ``pc1`` and ``pc2`` to ``vdd``. KP7 lifts ``tail`` and the
+pair's well to ``vdd``, so the pair's gate capacitance kicks ``inp`` and
+``inm`` up, never below ground. KN4 and KN5, on ``en_b``, join the fold nodes
+``f1`` and ``f2`` to ``tail``, so they rise with it to about a threshold below
+``vdd`` and MN1 and MN2 hold the paths to ``vss``. PMOS clamps on the fold
+nodes stopped the biquad's operating point at ss_n40C_1v62 or ff_125C_1v98.
+While running, KN4 and KN5 see Vgs of about -0.2 V. Every supply path then
+holds a pfet_01v8 or nfet_01v8 with Vgs = 0, and no internal node floats. The
+cell holds no tie to ``vcm``.
 
 Ports
 -----
@@ -69,7 +77,7 @@ Sizes
 ========  ===========  ======  ===================================================
 Device    W/L (um)     nf      Reason
 ========  ===========  ======  ===================================================
-M1, M2    150/0.8      10      120 um^2 per device for offset, W/L 190 for headroom
+M1, M2    150/0.8      8       120 um^2 per device for offset, W/L 190 for headroom
 MT        8.4/0.5      1       tail, 1.4 times MPB
 MN1, MN2  16/8         1       4.6 uA sinks, 128 um^2 for offset, Vdsat 0.13 V
 MC1, MC2  4/0.5        1       1.5 uA cascodes, short L for fast fold nodes
@@ -91,11 +99,16 @@ CC        30 x 30      1       1.82 pF, GBW 4.6 MHz
 RC        1.41 x 16.7  1       4.13 kOhm, gmf Rc at least 1.1 at every corner
 RB1       0.35 x 42    1       43 kOhm, fold nodes near 0.2 V
 RB2       0.35 x 139   1       139 kOhm, 0.28 V across MP1 and MP2
-K*        0.42/0.5     1       clamps
+K*        0.42/0.5     1       clamps, small with L 0.5 for low leakage
 ========  ===========  ======  ===================================================
 
 Every internal net carries a 3 fF ``Cwire_*`` capacitor, which is about 30 um
-of route at 0.1 fF/um.
+of route at 0.1 fF/um. The pair's n-well junction to the substrate is
+``Cwell_tail``, 94 fF on ``tail``, worked out from the drawn well (775 um²,
+114 um of edge) with the kit's ps2nw coefficients at 1.0 V reverse bias. It is
+a capacitor because signoff calls every kit device as a subcircuit, and the
+kit gives ps2nw as a model only. The LVS netlist leaves out both kinds of
+estimate, and the extracted OTA has its own.
 
 Results
 -------
@@ -129,11 +142,15 @@ Follower 0.5 V fall to 1 mV (us)       0.36            0.37            0.33     
 Same with 10 pF, rise / fall (us)      0.41 / 0.37     0.45 / 0.38     0.37 / 0.33     settle
 Integrator 2 step to 0.1 % (us)        0.23            0.27            0.17            settle
 Supply current, follower (uA)          65.2            63.9            66.6            wake
-Power-down current (uA)                0.0002          0.0002          0.0010          wake
-Restart to 1 mV, vgnd recovering (us)  1.34            1.28            1.37            wake
-Restart to 1 mV, vgnd held (us)        1.01            0.98            1.05            wake
+Power-down current (uA)                0.0002          0.0002          0.0016          wake
+Restart to 1 mV, vgnd recovering (us)  1.36            1.29            1.42            wake
+Restart to 1 mV, vgnd held (us)        1.04            1.00            1.09            wake
 =====================================  ==============  ==============  ==============  ========
 
+- The wake rows were run again after the clamps KP5 to KP7, KN4 and KN5 and
+  the pair's well capacitor were added (``signoff sim`` of
+  ``benches/ota/wake.sp`` at each corner, 2026-12-25). The other rows are from
+  the schematic before them, with 10 fingers in the pair.
 - The supply current includes the 5 uA of the ``ib`` branch. The power-down
   figure includes 0.2 nA through the bench's 10 GOhm on ``ib``.
 - The restart starts at ``en`` rising with ``out`` tied at ``vcm``. The
@@ -172,11 +189,48 @@ GBW = gm1/Cc      4.84 MHz        4.82 MHz        5.28 MHz
 1/(Co2 Ro2)       330 MHz         364 MHz         294 MHz
 zeta, 0.3 pF      0.35            0.36            0.35
 zeta, 10 pF       2.04            2.08            2.01
+Co1               48.5 fF         49.9 fF         47.4 fF
+fold nodes        46 MHz          55 to 56 MHz    34 to 35 MHz
+mirror node m     17.7 MHz        19.9 MHz        15.6 MHz
+cascode pc2       296 MHz         354 MHz         251 MHz
 ================  ==============  ==============  ==============
 
-The relation puts the follower with 10 pF at 83 to 86 deg, 7 to 17 deg above
-the loop bench. The difference is the stage-1 mirror's doublet and the
-fold-node poles, which the relation leaves out.
+The phase-margin relation (equation 3) assumes gmf Rc = 1, which cancels the
+s² term of the numerator of equation 1 and leaves out the stage-1 poles. Here
+gmf Rc is 1.14 to 1.97, so the script also builds T from equation 1 as it
+stands, with the pole at Co1 Rc and the stage-1 paths: half the signal
+reaches ``o1`` through the fold node ``f2``, and half through ``f1``, the
+mirror node ``m`` and the cascode node ``pc2``, so the mirror path is a
+doublet. Each pole is its node's conductance over its capacitance at the
+operating point. The script reads the phase of that T at its own unity-gain
+frequency, and with ``--bench`` it takes the loop bench's ``values.csv`` at
+the same corner and prints both differences:
+
+============  ======  =======  =====  =========  ===========  ============
+Case          Corner  (3)      poles  loop.sp    (3) - bench  poles - bench
+============  ======  =======  =====  =========  ===========  ============
+integrator1   tt      95.3     88.7   82.7       +12.6        +6.0
+integrator2   tt      85.0     78.8   75.0       +10.0        +3.8
+follower1     tt      98.2     89.4   82.3       +15.9        +7.1
+follower2     tt      84.9     76.5   73.0       +11.9        +3.5
+integrator1   ss      95.3     93.5   82.7       +12.6        +10.9
+integrator2   ss      85.6     83.9   79.1       +6.5         +4.8
+follower1     ss      98.1     95.7   85.8       +12.3        +10.0
+follower2     ss      85.5     83.0   77.0       +8.5         +6.0
+integrator1   ff      95.8     82.8   78.6       +17.2        +4.1
+integrator2   ff      83.6     71.6   69.6       +14.0        +2.1
+follower1     ff      99.0     82.2   77.1       +21.9        +5.0
+follower2     ff      83.3     67.6   66.3       +16.9        +1.2
+============  ======  =======  =====  =========  ===========  ============
+
+All margins are in degrees, from ``python3 -m coquill.design ota --corner
+NAME --bench build/work/ota/final_NAME/spec/values.csv`` after the loop runs
+below (2026-12-25). The relation reads 6.5 to 22 deg above the loop bench,
+most at ff_125C_1v98, where the fold-node poles are lowest. With the poles
+the difference falls to 1.2 to 7.1 deg at tt_027C_1v80 and
+ff_125C_1v98 and to 4.8 to 10.9 deg at ss_n40C_1v62. What remains is the
+bench's switches and wiring, which the script leaves out, and the script's
+poles taken one node at a time. Neither figure is used for sign-off.
 
 Loop margins in the biquad
 --------------------------
@@ -235,35 +289,119 @@ and ff_125C_1v98, so only the integrating states print a swing figure
 (``swing1_v``, ``swing2_v``). It is the distance of the output from the nearer
 edge of ``vcm`` ± 0.5 V at the operating point.
 
-The figures below are from ``signoff sim signoff/coquill.toml loop kick`` at
-the three corners on 2026-12-25, without device bypass, on the schematic.
+The figures below are from ``signoff sim signoff/coquill.toml loop kick
+--corner NAME`` at the three corners on 2026-12-25, without device bypass, on
+the schematic with the clamps KP5 to KP7, KN4 and KN5, the pair in 8 fingers
+and its well capacitor.
 
 =====================================  ==============  ==============  ==============
 Figure                                 tt_027C_1v80    ss_n40C_1v62    ff_125C_1v98
 =====================================  ==============  ==============  ==============
-pm1_deg, integrator 1                  82.77           82.72           78.70
-gm1_db                                 33.35           36.94           35.64
-pm2_deg, integrator 2                  75.01           79.15           69.60
-gm2_db                                 22.63           20.45           20.17
-pmf1_deg, follower 1                   82.27           85.74           77.08
-gmf1_db                                29.97           30.47           31.91
-pmf2_deg, follower 2 with 10 pF        72.96           76.98           66.35
-gmf2_db                                18.87           18.97           16.91
+pm1_deg, integrator 1                  82.70           82.67           78.61
+gm1_db                                 29.96           26.94           28.94
+pm2_deg, integrator 2                  74.99           79.14           69.56
+gm2_db                                 21.35           19.40           19.16
+pmf1_deg, follower 1                   82.32           85.79           77.11
+gmf1_db                                31.00           32.05           30.23
+pmf2_deg, follower 2 with 10 pF        72.98           77.01           66.34
+gmf2_db                                17.74           17.85           15.96
 dc_path_pm_shift_deg                   3.2e-5          2.7e-5          3.6e-5
 swing1_v, swing2_v                     0.49998         0.49993         0.49993
-ringing_int1                           7.4e-5          1.1e-4          0.023
-ringing_int2                           1.8e-4          4.1e-4          0.011
-ringing_fol1                           1.2e-5          4.9e-5          1.3e-3
-ringing_fol2                           1.2e-5          2.1e-4          2.3e-3
+ringing_int1                           1.6e-4          3.8e-4          0.064
+ringing_int2                           1.0e-3          5.6e-4          0.034
+ringing_fol1                           1.5e-5          5.3e-5          1.4e-3
+ringing_fol2                           9.1e-6          1.9e-5          9.0e-4
 =====================================  ==============  ==============  ==============
+
+Against the OTA before these changes, the phase margins moved by less than
+0.1 deg, but the gain margins of the first integrator fell by 3.4 to 10 dB
+(33.35, 36.94 and 35.64 dB before) and the others by up to 1.7 dB. The netlist
+with the new pair and well capacitor but without the new clamps already read
+27.0 dB for gm1_db at ss_n40C_1v62, so the clamps are not the cause. At
+ff_125C_1v98 the integrators' ringing figures rose from 0.023 and 0.011 to
+0.064 and 0.034, against a limit of 0.1. Both are open points below.
 
 With the planted fault ``cc_o2`` (Cc on ``o2``) pm2_deg reads -101.3, -116.1
 and -103.5 deg at the three corners, every other margin is 0 or negative, and
 the ringing figures read 0.87 to 1.20, the outputs swinging 1.1 to 1.95 V peak
 to peak.
 
+Layout
+------
+
+The drawn OTA is ``layout/ota.tcl``, a Magic script that places the kit's
+device generators and wires them. ``make ota-layout`` writes the GDS, the
+Magic cells and a C-only extraction into ``build/layout``, and the LVS
+netlist (the schematic without its capacitor estimates) into
+``build/xschem/lvs``. ``make ota-layout-png`` draws ``doc/ota_layout.png``.
+The cell is 117 um by 139 um (16,300 um²).
+
+.. image:: ota_layout.png
+   :width: 60 %
+
+The devices stand in six rows, each in its own guard ring: n taps on the
+row's well for the PMOS rows and p taps on ``vss`` for the others. From the
+top:
+
+=====  ==================================================  =================
+Row    Content                                             Order
+=====  ==================================================  =================
+1      MPB, MB1, MT, ML2, MPD, MM3, MO3, KP1 to KP7        ``vdd`` well
+2      stage-1 mirror MP1, MP2 and cascodes MPC1, MPC2     ABBA, ABBA
+3      input pair, 4 units of 2 fingers each               D ABBAABBA D
+4      cascodes MC1, MC2, then MS2, MF, MD2, MS3, KN1-KN5  ABBA
+5      sinks MN1, MN2 between the halves of MNB, then MB2  B ABBA B
+6      RB2 (7 segments), RB1 (3), RC                       p substrate
+=====  ==================================================  =================
+
+- The pair has its own n-well on ``tail``, 34 by 23 um, with a dummy finger
+  at each end whose gate, source and drain are on ``tail``. A is M1
+  (``inp``, drain ``f2``) and B is M2 (``inm``, drain ``f1``), so both
+  devices share one centroid. Each unit has its drain in the middle and its
+  sources outside, which gives each device 4 drain strips as in the
+  schematic.
+- MN1, MN2, MNB, MP1, MP2, MPC1, MPC2, MC1 and MC2 are split into two
+  fingers each, drawn as single-finger devices that LVS joins in parallel.
+- Cc (30 um square) stands right of the pair. Its bottom plate is on ``cz``
+  next to the Rc side, and ``o1`` reaches the top plate on metal 4.
+- Every strip leaves upwards and every gate downwards on metal 1 to a metal 2
+  track in the channel between the rows, so stubs from above and below never
+  meet. Nets that use more than one channel have a metal 3 spine on the left,
+  or on the right for ``o1`` and ``cz``. Every port is labelled on metal in
+  the top cell.
+
+``signoff run signoff/ota.toml`` checks the layout with KLayout's and Magic's
+DRC decks, matches Magic's extraction against the LVS netlist with netgen (39
+devices and 8 ports after parallel devices are joined and the dummies
+dropped), and runs ``benches/ota_loop.sp`` on the extracted OTA. That bench
+is the biquad's loop bench for the output OTA alone: the loop opened at its
+output in the integrating phase, with its switches, the capacitors and
+10 pF, and the margins read by the same rules. The planted fault
+``crossed_pair_drains`` crosses the drains of two inner units of the pair in
+the script, and LVS catches it.
+
+``signoff run signoff/ota.toml`` ended SIGNOFF PASS on 2026-12-25, with these
+figures of the extracted OTA:
+
+=====================================  ==============  ==============  ==============
+Figure                                 tt_027C_1v80    ss_n40C_1v62    ff_125C_1v98
+=====================================  ==============  ==============  ==============
+pm_deg (row pm_ota, at least 50)       74.01           77.77           68.68
+gm_db (row gm_ota, at least 8)         19.76           18.38           17.83
+=====================================  ==============  ==============  ==============
+
 Limits and open points
 ----------------------
+
+- The gain margins of the first integrator fell by 3.4 to 10 dB with the pair
+  in 8 fingers and its 94 fF well capacitor, and the integrators' ringing
+  figures at ff_125C_1v98 rose to 0.064 and 0.034. Every row is still met
+  (gm1_db at least 26.9 dB against 8), but the cause has not been pinned down.
+- The extracted OTA reads a lower unity-gain frequency than the schematic in
+  the output integrator (2.79 MHz against 3.16 MHz at ss_n40C_1v62) and 0.9
+  to 1.4 deg less phase margin. The biquad's loop and kick rows run on the
+  schematic until the ``ota`` cell of the macro's configuration gets its
+  layout.
 
 - The inner Miller loop (stage 2, the stage-3 mirror, Rc and Cc) oscillates
   near 270 MHz with a 0.3 pF load if Ro2 is raised by about 1.5 times, and a

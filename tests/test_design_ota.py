@@ -49,6 +49,102 @@ def test_bound_frequency():
     assert design_ota.bound_hz(1e-12, 1e6 / (2 * math.pi)) == pytest.approx(1e6)
 
 
+# LOOP GAIN WITH THE STAGE-1 POLES
+def plain_stage(**changes):
+    # gmf Rc = 1 with a tiny Rc puts the zero far above every crossing, and
+    # Co2 = Co1 = 0 with no stage-1 poles leaves T = gm1/(s Cc)/(1 + s a1).
+    values = dict(gm1=1e-4, gm2=1e-3, gm3=1e-3, gmf=1e3, ro2=1e4, co2=0.0, cc=1e-12, rc=1e-3, cin=0.0)
+    values.update(changes)
+    return design_ota.Stages(**values)
+
+
+def test_margin_of_one_pole_at_the_crossing():
+    # gm1/Cc = 1e8 rad/s and a1 = sqrt(2)/1e8 s put the output pole exactly at
+    # the unity-gain frequency, so the margin is 45 deg.
+    pole = 1e8 / math.sqrt(2)
+    load = 1e-3 * 1e-3 * 1e4 / pole
+    ugf, margin = design_ota.margin_with_poles(plain_stage(), 1.0, load)
+    assert margin == pytest.approx(45.0, abs=0.01)
+    assert ugf == pytest.approx(pole / (2 * math.pi), rel=1e-4)
+    # twice the transconductance moves the crossing to 1.55 times the pole
+    _, doubled = design_ota.margin_with_poles(plain_stage(gm1=2e-4), 1.0, load)
+    assert doubled == pytest.approx(32.8, abs=0.2)
+    # the feedback factor scales the loop like gm1
+    _, halved = design_ota.margin_with_poles(plain_stage(gm1=2e-4), 0.5, load)
+    assert halved == pytest.approx(45.0, abs=0.01)
+
+
+def test_mirror_doublet_lags_by_its_known_phase():
+    # half the signal through one pole at omega = p: 0.5 + 0.5/(1 + j) = 0.75 - 0.25j
+    stage = plain_stage(pole_mirror=1e7)
+    phase = design_ota.loop_phase_deg(stage, 1.0, 1e-18, 1e7)
+    assert phase == pytest.approx(-90.0 - math.degrees(math.atan(1 / 3)), abs=1e-3)
+    # the same pole on both paths lags the whole signal
+    stage = plain_stage(pole_direct=1e7, pole_fold=1e7)
+    assert design_ota.loop_phase_deg(stage, 1.0, 1e-18, 1e7) == pytest.approx(-135.0, abs=1e-3)
+
+
+def test_numerator_keeps_the_s2_term_off_the_premise():
+    # gmf Rc = 2: b1 = Cc Rc + Cc/(gm2 gm3 Ro2), b2 = Cc Co2/(gm2 gm3)
+    stage = plain_stage(gmf=2e-3, rc=1e3, co2=1e-14)
+    _, factors = design_ota.loop_factors(stage, 1.0, 1e-12, 1e8)
+    b1 = 1e-12 * 1e3 + 1e-12 / (1e-6 * 1e4)
+    b2 = 1e-12 * 1e-14 / 1e-6
+    assert factors[0] == pytest.approx(1 + 1j * 1e8 * b1 - 1e16 * b2)
+    # gmf Rc = 0.5 turns the s^2 term round, which puts a zero in the right half plane
+    stage = plain_stage(gmf=0.5e-3, rc=1e3, co2=1e-14)
+    _, factors = design_ota.loop_factors(stage, 1.0, 1e-12, 1e8)
+    assert factors[0].real == pytest.approx(1 + 0.5e16 * b2)
+
+
+def test_loop_without_a_crossing_fails():
+    with pytest.raises(DesignError):
+        design_ota.margin_with_poles(plain_stage(gm1=1e-20), 1.0, 1e-12)
+
+
+# BENCH FIGURES
+def test_bench_margins_at_one_corner():
+    found = design_ota.bench_margins(os.path.join(CASES, "loop_values.csv"), "tt_027C_1v80")
+    assert found == {"integrator1": 82.7668, "integrator2": 75.0065, "follower1": 82.2735, "follower2": 72.9593}
+
+
+@pytest.mark.parametrize("name, corner, reason", [
+    ("loop_values_garbled.csv", "tt_027C_1v80", "is not a number"),
+    ("loop_values_missing.csv", "tt_027C_1v80", "has no pm_follower2 at tt_027C_1v80"),
+    ("loop_values.csv", "ss_n40C_1v62", "has no pm_integrator2"),
+    ("fragment.spice", "tt_027C_1v80", "no header"),
+    ("absent.csv", "tt_027C_1v80", "cannot read"),
+])
+def test_bad_bench_figures_fail(name, corner, reason):
+    with pytest.raises(DesignError, match=reason):
+        design_ota.bench_margins(os.path.join(CASES, name), corner)
+
+
+def test_largest_difference_in_either_order():
+    over = design_ota.Case("integrator1", 1, 0, 0, phase_margin=70.0)
+    under = design_ota.Case("follower2", 1, 0, 0, phase_margin=60.0)
+    bench = {"integrator1": 65.0, "follower2": 70.0}
+    for items in ([over, under], [under, over]):
+        case, difference = design_ota.largest_difference(items, bench)
+        assert case is under and difference == pytest.approx(-10.0)
+
+
+def test_largest_difference_of_the_relation():
+    # the relation reads high on integrator1 and low on follower2
+    high = design_ota.Case("integrator1", 1, 0, 0, relation=80.0, phase_margin=66.0)
+    low = design_ota.Case("follower2", 1, 0, 0, relation=64.0, phase_margin=71.0)
+    bench = {"integrator1": 65.0, "follower2": 70.0}
+    for items in ([high, low], [low, high]):
+        case, difference = design_ota.largest_difference(items, bench, lambda c: c.relation)
+        assert case is high and difference == pytest.approx(15.0)
+
+
+def test_difference_without_a_bench_margin_fails():
+    case = design_ota.Case("follower1", 1, 0, 0, phase_margin=70.0)
+    with pytest.raises(DesignError, match="follower1"):
+        design_ota.largest_difference([case], {"integrator1": 65.0})
+
+
 # LOADS
 def test_integrator_load_and_feedback_factor():
     case = design_ota.Case("integrator1", 2.25e-12, 0.3e-12, 0.6e-12)
@@ -105,6 +201,21 @@ def test_node_capacitance_and_conductance():
     assert design_ota.node_capacitance(devices, mos, "o2") == pytest.approx(16.6e-15)
     # the diode counts gm as well as gds
     assert design_ota.node_conductance(devices, mos, "o2") == pytest.approx(43e-6)
+
+
+def test_cascode_source_counts_gm_gmbs_and_gds():
+    devices = {
+        "MC2": design_ota.Device("MC2", "nfet_01v8", ("o1", "vbc", "f2", "vss")),
+        "MN2": design_ota.Device("MN2", "nfet_01v8", ("f2", "vbn", "vss", "vss")),
+    }
+    zero = {name: 0.0 for name in design_ota.MOS_VALUES}
+    mos = {"MC2": dict(zero, gm=30e-6, gmbs=6e-6, gds=1e-6), "MN2": dict(zero, gm=50e-6, gmbs=9e-6, gds=0.2e-6)}
+    assert design_ota.node_conductance(devices, mos, "f2") == pytest.approx(37.2e-6)
+
+
+def test_missing_mirror_device_fails():
+    with pytest.raises(DesignError):
+        design_ota.add_stage1_poles(plain_stage(), {}, {"mos": {}})
 
 
 def test_node_without_devices_fails():

@@ -67,14 +67,14 @@ C {devices/lab_pin.sym} 1220 -870 0 1 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 1220 -900 0 1 {name=l30 lab=vdd}
 T {tail 6.3 uA,
 1.4 x MPB} 1140 -850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M2 L=0.8 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M2 L=0.8 W=150 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l32 lab=inm}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=l33 lab=f1}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l34 lab=tail}
-T {pair 120 um2 for offset,
-body at the tail} 1140 -250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M1 L=0.8 W=150 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pair 120 um2 for offset, body at the
+tail, 8 fingers for ABBA in the layout} 1140 -250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M1 L=0.8 W=150 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -330 0 1 {name=l35 lab=tail}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l36 lab=inp}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=l37 lab=f2}
@@ -241,47 +241,93 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l129 lab=en_b}
 C {devices/lab_pin.sym} 2420 630 0 1 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l131 lab=vss}
 T {as KP1} 2340 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=KP5 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 570 0 1 {name=l160 lab=vdd}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l161 lab=en}
+C {devices/lab_pin.sym} 2820 630 0 1 {name=l162 lab=pc1}
+C {devices/lab_pin.sym} 2820 600 0 1 {name=l163 lab=vdd}
+T {as KP1, pc1 to vdd
+across the off MP1} 2740 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 600 0 0 {name=KP6 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 570 0 1 {name=l164 lab=vdd}
+C {devices/lab_pin.sym} 3180 600 0 0 {name=l165 lab=en}
+C {devices/lab_pin.sym} 3220 630 0 1 {name=l166 lab=pc2}
+C {devices/lab_pin.sym} 3220 600 0 1 {name=l167 lab=vdd}
+T {as KP1, pc2 to vdd
+across the off MP2} 3140 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 600 0 0 {name=KP7 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 570 0 1 {name=l168 lab=vdd}
+C {devices/lab_pin.sym} 3580 600 0 0 {name=l169 lab=en}
+C {devices/lab_pin.sym} 3620 630 0 1 {name=l170 lab=tail}
+C {devices/lab_pin.sym} 3620 600 0 1 {name=l171 lab=vdd}
+T {as KP1, tail and the pair's
+well rise, so inp and inm
+are kicked up, never down} 3540 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 600 0 0 {name=KN4 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 570 0 1 {name=l172 lab=tail}
+C {devices/lab_pin.sym} 3980 600 0 0 {name=l173 lab=en_b}
+C {devices/lab_pin.sym} 4020 630 0 1 {name=l174 lab=f1}
+C {devices/lab_pin.sym} 4020 600 0 1 {name=l175 lab=vss}
+T {as KP1, lets the fold node rise
+with the tail that KP7 lifts, so MN1
+holds Vgs = 0. An NMOS, because a
+PMOS here stopped the operating
+point. Runs with Vgs of -0.2 V} 3940 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 600 0 0 {name=KN5 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 570 0 1 {name=l176 lab=tail}
+C {devices/lab_pin.sym} 4380 600 0 0 {name=l177 lab=en_b}
+C {devices/lab_pin.sym} 4420 630 0 1 {name=l178 lab=f2}
+C {devices/lab_pin.sym} 4420 600 0 1 {name=l179 lab=vss}
+T {as KN4, MN2 holds Vgs = 0} 4340 650 0 0 0.15 0.15 {}
+T {PAIR WELL} 4800 520 0 0 0.3 0.3 {}
+C {devices/capa.sym} 4800 600 0 0 {name=Cwell_tail m=1 value=94f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/lab_pin.sym} 4800 570 0 1 {name=l180 lab=tail}
+C {devices/lab_pin.sym} 4800 630 0 1 {name=l181 lab=vss}
+T {n-well of the pair to the substrate, 775 um2
+and 114 um as drawn (34 x 23 um), ps2nw at 1.0 V
+reverse. A capacitor, because signoff calls every
+kit device as a subcircuit and ps2nw is a model} 4740 680 0 0 0.15 0.15 {}
 T {WIRE LOADS} 0 820 0 0 0.3 0.3 {}
 T {3 fF on each internal net, about 30 um of route at 0.1 fF/um} 0 1000 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 900 0 0 {name=Cwire_o1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 0 900 0 0 {name=Cwire_o1 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l132 lab=o1}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l133 lab=vss}
-C {devices/capa.sym} 200 900 0 0 {name=Cwire_o2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 200 900 0 0 {name=Cwire_o2 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 200 870 0 1 {name=l134 lab=o2}
 C {devices/lab_pin.sym} 200 930 0 1 {name=l135 lab=vss}
-C {devices/capa.sym} 400 900 0 0 {name=Cwire_m m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 400 900 0 0 {name=Cwire_m m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 400 870 0 1 {name=l136 lab=m}
 C {devices/lab_pin.sym} 400 930 0 1 {name=l137 lab=vss}
-C {devices/capa.sym} 600 900 0 0 {name=Cwire_f1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 600 900 0 0 {name=Cwire_f1 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 600 870 0 1 {name=l138 lab=f1}
 C {devices/lab_pin.sym} 600 930 0 1 {name=l139 lab=vss}
-C {devices/capa.sym} 800 900 0 0 {name=Cwire_f2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 800 900 0 0 {name=Cwire_f2 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 800 870 0 1 {name=l140 lab=f2}
 C {devices/lab_pin.sym} 800 930 0 1 {name=l141 lab=vss}
-C {devices/capa.sym} 1000 900 0 0 {name=Cwire_tail m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1000 900 0 0 {name=Cwire_tail m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 1000 870 0 1 {name=l142 lab=tail}
 C {devices/lab_pin.sym} 1000 930 0 1 {name=l143 lab=vss}
-C {devices/capa.sym} 1200 900 0 0 {name=Cwire_g3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1200 900 0 0 {name=Cwire_g3 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 1200 870 0 1 {name=l144 lab=g3}
 C {devices/lab_pin.sym} 1200 930 0 1 {name=l145 lab=vss}
-C {devices/capa.sym} 1400 900 0 0 {name=Cwire_pc1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1400 900 0 0 {name=Cwire_pc1 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 1400 870 0 1 {name=l146 lab=pc1}
 C {devices/lab_pin.sym} 1400 930 0 1 {name=l147 lab=vss}
-C {devices/capa.sym} 1600 900 0 0 {name=Cwire_pc2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1600 900 0 0 {name=Cwire_pc2 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 1600 870 0 1 {name=l148 lab=pc2}
 C {devices/lab_pin.sym} 1600 930 0 1 {name=l149 lab=vss}
-C {devices/capa.sym} 1800 900 0 0 {name=Cwire_cz m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1800 900 0 0 {name=Cwire_cz m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 1800 870 0 1 {name=l150 lab=cz}
 C {devices/lab_pin.sym} 1800 930 0 1 {name=l151 lab=vss}
-C {devices/capa.sym} 2000 900 0 0 {name=Cwire_vbn m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2000 900 0 0 {name=Cwire_vbn m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 2000 870 0 1 {name=l152 lab=vbn}
 C {devices/lab_pin.sym} 2000 930 0 1 {name=l153 lab=vss}
-C {devices/capa.sym} 2200 900 0 0 {name=Cwire_vbc m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2200 900 0 0 {name=Cwire_vbc m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 2200 870 0 1 {name=l154 lab=vbc}
 C {devices/lab_pin.sym} 2200 930 0 1 {name=l155 lab=vss}
-C {devices/capa.sym} 2400 900 0 0 {name=Cwire_vbpc m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2400 900 0 0 {name=Cwire_vbpc m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 2400 870 0 1 {name=l156 lab=vbpc}
 C {devices/lab_pin.sym} 2400 930 0 1 {name=l157 lab=vss}
-C {devices/capa.sym} 2600 900 0 0 {name=Cwire_xpc m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2600 900 0 0 {name=Cwire_xpc m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 2600 870 0 1 {name=l158 lab=xpc}
 C {devices/lab_pin.sym} 2600 930 0 1 {name=l159 lab=vss}
