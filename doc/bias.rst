@@ -99,24 +99,51 @@ n-well leakage of the 46 ``tgate`` units of the biquad, 3.8 pA each at
 ff_125C_1v98 from an operating point in ``tgate_leak``, bias and switches draw
 about 0.5 nA in power-down against a budget of 0.2 uA.
 
-Crossings
----------
+Corner crossings
+----------------
 
-``bias_wake`` was also run once at the four crossings of the corner ranges.
+``bias_wake`` was run once at each crossing of the operating range by
+``make crossings CROSSINGS_NETLISTS=build/work/cross/xschem`` on 2026-12-25.
+The target runs ``signoff run long/crossings.toml``, and the netlists were
+written by xschem from the schematics of commit ed01d1a. The crossings are ss
+at 125 C with high R and C at 1.62 V and at 1.98 V, ff at 125 C and 1.62 V
+with low R and C, and the two outer sign-off corners with their passives at
+the other end (ss with low R and C, ff with high R and C). The configuration
+holds ``vgnd`` to its window of 0.30 to 0.42 V, its settling to the 2 us of
+the shortest WAKE, and the power-down current to the 0.1 uA budget of bias and
+switches.
 
-=====================================  ========  =============
-Crossing                               ``vgnd``  Settling (us)
-=====================================  ========  =============
-ss, 125 C, 1.62 V, high R and C        0.408     1.59
-ff, 125 C, 1.62 V, low R and C         0.329     0.98
-ss, -40 C, 1.62 V, low R and C         0.274     0.84
-ff, 125 C, 1.98 V, high R and C        0.447     1.71
-=====================================  ========  =============
+=====================================  ============  ============  ============  ==================  ===================
+Figure                                 ss_125C_1v62  ss_125C_1v98  ff_125C_1v62  ss_n40C_1v62_rclow  ff_125C_1v98_rchigh
+=====================================  ============  ============  ============  ==================  ===================
+``vgnd`` (V)                           0.408         0.417         0.329         0.274 (miss)        0.447 (miss)
+``vgnd`` settling to 1 mV (us)         1.59          1.59          0.98          0.84                1.71
+``ib1``, ``ib2`` into the diodes (uA)  5.08          5.15          5.11          5.02                5.18
+block current from ``vdd`` (uA)        10.03         10.22         10.08         9.83                10.25
+reference current into the pin (uA)    10.07         10.12         10.08         10.03               10.13
+pin voltage (V)                        0.94          0.77          0.78          1.29                0.73
+power-down current (nA)                0.30          0.31          0.34          0.007               0.36
+=====================================  ============  ============  ============  ==================  ===================
 
-``vgnd`` leaves the 0.30 to 0.42 V window at the last two crossings. It is the
-reference current times an absolute poly resistance. The kit gives
-res_high_po ±14 %, and its temperature coefficient adds 6 % at 125 C and
-takes 3 % at -40 C. The two crossings are a ratio of 1.63 apart while the
-window allows 1.4, so centring cannot fix it. A ``vgnd`` current that tracks
-the poly sheet resistance would, for example a reference made as a voltage
-across the same kind of resistor. This is not done yet.
+The same run reproduced the figures of the three sign-off corners in the
+table under Figures. Every crossing starts, settles within 1.71 us and keeps
+the power-down current below 0.4 nA. The currents stay within 0.2 uA of 5 uA,
+because they are mirrored from the reference and no passive sets them.
+
+``vgnd`` leaves its window at the two crossings with passives against
+transistors, at 0.274 V and 0.447 V. It is the reference current times an
+absolute poly resistance. The kit gives res_high_po ±14 %, and its
+temperature coefficient adds 6 % at 125 C and takes 3 % at -40 C. The two
+crossings are a ratio of 1.63 apart while the window allows 1.40, so
+centring cannot fix it.
+
+The miss is listed and not mended. We ran the OTA loop bench with ``vgnd``
+set to the value of each of the two crossings (``ota_loop_vgnd``, see the
+note Corner crossings). No phase margin moved by more than 0.5 deg and no
+gain margin by more than 0.3 dB against the run at 0.35 V, so the OTA itself
+takes the whole spread. What the low end costs is room below the virtual
+grounds in RELEASE, which must stay 0.1 V above ground and start 76 mV
+closer to it at 0.274 V. That row is not built yet. Once it is, the window
+can be set from it, or the ``vgnd`` current can be made to track the poly
+sheet resistance, for example as a voltage across a resistor of the same
+kind.

@@ -115,21 +115,46 @@ power-down current, clock running (uA)            0.024    0.019    0.039
 The power-down current is the average over two clock periods with
 ``clk_en`` low, against a budget of 0.3 uA at ff_125C_1v98.
 
-Crossings
-~~~~~~~~~
+Corner crossings
+~~~~~~~~~~~~~~~~
 
-Both benches were also run once at the four crossings of the corner ranges.
+Both benches were run once at each crossing of the operating range by
+``make crossings CROSSINGS_NETLISTS=build/work/cross/xschem`` on 2026-12-25.
+The target runs ``signoff run long/crossings.toml``, and the netlists were
+written by xschem from the schematics of commit ed01d1a. The crossings are ss
+at 125 C at 1.62 V and at 1.98 V, ff at 125 C and 1.62 V, and the two outer
+sign-off corners with their passives at the other end. The block and its
+bench loads hold no kit resistor or capacitor, so the last two give exactly
+the figures of ss_n40C_1v62 and ff_125C_1v98. The configuration holds six
+pulses of each phase, a positive gap and early lead, at least 10 ns from
+``fol`` falling to ``hv`` and ``hm`` rising, and the 0.2 uA that the
+power-down budget gives clocks and drivers.
 
-=====================================  =========  ============  =========  ==========
-Crossing                               Phase gap  Early lead    BBM gap    Power-down
-=====================================  =========  ============  =========  ==========
-ss, 125 C, 1.62 V, high R and C        33.8 ns    18.4 ns       35.1 ns    0.022 uA
-ff, 125 C, 1.62 V, low R and C         26.1 ns    13.4 ns       27.3 ns    0.029 uA
-ss, -40 C, 1.62 V, low R and C         35.4 ns    18.0 ns       37.4 ns    0.019 uA
-ff, 125 C, 1.98 V, high R and C        17.9 ns    9.0 ns        18.3 ns    0.039 uA
-=====================================  =========  ============  =========  ==========
+================================================  ============  ============  ============  ==================  ===================
+Figure                                            ss_125C_1v62  ss_125C_1v98  ff_125C_1v62  ss_n40C_1v62_rclow  ff_125C_1v98_rchigh
+================================================  ============  ============  ============  ==================  ===================
+phase 1 and phase 2 pulses (6 expected)           6, 6          6, 6          6, 6          6, 6                6, 6
+shortest phase 1 pulse (ns)                       962.7         974.6         971.8         962.0               980.0
+shortest phase 2 pulse (ns)                       963.0         975.0         970.4         960.4               980.1
+smallest non-overlap gap (ns)                     33.8          22.0          26.1          35.4                17.9
+smallest lead of early phase fall (ns)            18.4          11.9          13.4          18.0                9.0
+largest lag of phase rise behind early (ns)       1.27          0.84          0.89          1.21                0.41
+largest skew of a complement (ns)                 0.37          0.45          0.31          0.07                0.32
+first phase 2 ahead of first phase 1 (us)         1.05          1.04          1.04          1.05                1.03
+last phase 1 after last phase 2 (us)              1.00          1.00          1.00          1.00                1.00
+active current from ``vdd`` (uA)                  2.1           2.7           2.1           2.0                 2.7
+gap from ``fol`` falling to ``hv``, ``hm`` (ns)   35.1          22.7          27.3          37.4                18.3
+lowest ``hv`` as ``clear`` and ``follow`` fall    1.62          1.98          1.62          1.62                1.98
+``hv`` rising after ``hold`` in CLEAR (ns)        3.6           2.5           2.9           4.4                 2.1
+power-down current, clock running (uA)            0.022         0.031         0.029         0.019               0.039
+================================================  ============  ============  ============  ==================  ===================
 
-Every crossing had six pulses of each phase and no glitch on ``hv``.
+Every crossing meets every row, with no runt and no glitch on ``hv``. The
+gaps are set by slow stages, so they shrink with fast devices and high
+supply. The smallest stays 17.9 ns at ff_125C_1v98, and the smallest at a
+new crossing is 22.0 ns at ss_125C_1v98. That crossing also has the largest
+complement skew, 0.45 ns, far inside its gap. The sign-off corners gave the
+figures of the two tables above within their rounding.
 
 Open points
 -----------

@@ -181,3 +181,39 @@ These go into the biquad composition as ``cwire_*`` capacitors to ``vss`` on
 the plate nets. Bottom plates sit on the driven signal side, so they load the
 driving switches and sources rather than the integrators. Top-plate parasitics
 reduce the feedback factor at the virtual grounds.
+
+Corner crossings
+----------------
+
+``tgate_ron`` and ``nswitch_ron`` were run once at each crossing of the
+operating range by ``make crossings CROSSINGS_NETLISTS=build/work/cross/xschem``
+on 2026-12-25. The target runs ``signoff run long/crossings.toml``, and the
+netlists were written by xschem from the schematics of commit ed01d1a. The
+crossings are ss at 125 C at 1.62 V and at 1.98 V, ff at 125 C and 1.62 V,
+and the two outer sign-off corners with their passives at the other end. Both
+cells hold no resistor or capacitor, so the last two give exactly the figures
+of ss_n40C_1v62 and ff_125C_1v98. The configuration holds each unit to
+200 kΩ, the ``tgate`` over ``vcm`` ± 0.5 V and the ``nswitch`` over 0.2 to
+0.5 V.
+
+==============================  ============  ============  ============  ==================  ===================
+Ron (kΩ)                        ss_125C_1v62  ss_125C_1v98  ff_125C_1v62  ss_n40C_1v62_rclow  ff_125C_1v98_rchigh
+==============================  ============  ============  ============  ==================  ===================
+``tgate`` at 0.3 V              5.6           4.2           3.5           3.7                 2.8
+``tgate`` at 0.5 V              7.7           4.9           4.2           5.5                 3.0
+``tgate`` at 0.7 V              12.3          5.7           5.4           17.2                3.3
+``tgate`` at 0.9 V              19.3          6.9           8.5           32.7                3.8
+``tgate`` at 1.1 V              14.7          10.0          10.2          14.6                4.9
+``tgate`` at 1.3 V              11.1          11.3          8.5           9.7                 7.0
+``tgate`` at 1.5 V              9.1           9.4           7.1           7.6                 7.1
+``tgate`` peak, vcm ± 0.5 V     19.3          11.6          10.4          46.7                7.4
+``nswitch`` at 0.35 V           3.4           2.4           2.2           2.5                 1.7
+``nswitch`` peak, 0.2 to 0.5 V  4.8           2.7           2.8           4.1                 1.8
+``nswitch`` at ``vcm``          67.6          12.3          17.6          1131                5.2
+==============================  ============  ============  ============  ==================  ===================
+
+Every crossing meets the bound. Heat at ss moves the ``tgate`` peak up to
+19.3 kΩ at 1.62 V, still below the 46.7 kΩ of ss_n40C_1v62, which stays the
+worst case. The ``nswitch`` stays below 4.8 kΩ over 0.2 to 0.5 V, which also
+covers the spread of ``vgnd`` at the crossings (0.274 to 0.447 V, see Bias).
+Leakage, injection and hold were not part of this run.
