@@ -39,13 +39,18 @@ cload vout 0 10p
 cwire_ib1 ib1 0 20f
 cwire_ib2 ib2 0 20f
 
-* BENCH-ONLY DC PATHS, AS IN THE LOOP BENCH
+* BENCH-ONLY DC PATHS
+* For the operating point only, each inverting input is joined to its output,
+* shifted by vcm - vgnd while integrating, as in the loop bench. The paths
+* open 2 ns into each run, long before the kick. The loop bench's 1 GH
+* inductors made the first time points ill-conditioned here (timestep too
+* small at the fold node of the extracted OTA).
 bdc1 dc1 0 v={v(v1) - kshift*(v(vcm) - v(vgnd))}
-ldc1 dc1 a1 1g
-rdc1 dc1 a1 10g
+sdc1 dc1 a1 dcctl 0 dcpath
 bdc2 dc2 0 v={v(vout) - kshift*(v(vcm) - v(vgnd))}
-ldc2 dc2 a2 1g
-rdc2 dc2 a2 10g
+sdc2 dc2 a2 dcctl 0 dcpath
+vdcctl dcctl 0 pwl(0 1 1n 1 2n 0)
+.model dcpath sw vt=0.5 vh=0 ron=1k roff=1e15
 
 * KICKS
 * A 2 ns current pulse into the virtual ground moves 10 fC (integrating) or

@@ -133,10 +133,12 @@ let after = t_run_wake + 950n
 let entry = t_run_wake - 20n
 let release_from = t_release - 10n
 let release_to = t_run_wake + 1u
-meas tran ca_before find v(xdut.xcore.xbq.ca_b, xdut.xcore.xbq.ca_t) at=$&before
-meas tran ca_after find v(xdut.xcore.xbq.ca_b, xdut.xcore.xbq.ca_t) at=$&after
-meas tran cb_before find v(xdut.xcore.xbq.cb_b, xdut.xcore.xbq.cb_t) at=$&before
-meas tran cb_after find v(xdut.xcore.xbq.cb_b, xdut.xcore.xbq.cb_t) at=$&after
+let held_ca = v(xdut.xcore.xbq.ca_b) - v(xdut.xcore.xbq.ca_t)
+let held_cb = v(xdut.xcore.xbq.cb_b) - v(xdut.xcore.xbq.cb_t)
+meas tran ca_before find held_ca at=$&before
+meas tran ca_after find held_ca at=$&after
+meas tran cb_before find held_cb at=$&before
+meas tran cb_after find held_cb at=$&after
 let held_error1_mv = 1e3*abs(ca_after - ca_before)
 let held_error2_mv = 1e3*abs(cb_after - cb_before)
 meas tran a1_low min v(xdut.xcore.a1) from=$&release_from to=$&release_to
@@ -144,8 +146,10 @@ meas tran a2_low min v(xdut.xcore.a2) from=$&release_from to=$&release_to
 meas tran a1_high max v(xdut.xcore.a1) from=$&release_from to=$&release_to
 meas tran a2_high max v(xdut.xcore.a2) from=$&release_from to=$&release_to
 let release_headroom_v = min(min(a1_low, a2_low), supply - max(a1_high, a2_high))
-meas tran follow1 find v(xdut.xcore.v1, xdut.xcore.xbq.ca_b) at=$&entry
-meas tran follow2 find v(vout, xdut.xcore.xbq.cb_b) at=$&entry
+let gap1 = v(xdut.xcore.v1) - v(xdut.xcore.xbq.ca_b)
+let gap2 = v(vout) - v(xdut.xcore.xbq.cb_b)
+meas tran follow1 find gap1 at=$&entry
+meas tran follow2 find gap2 at=$&entry
 let release_follow_mv = 1e3*max(abs(follow1), abs(follow2))
 print held_error1_mv held_error2_mv release_headroom_v release_follow_mv
 

@@ -36,12 +36,13 @@ M10        pfet_01v8     16      2       copy of M9
 M11        pfet_01v8     1       0.5     clamp of ``pgate``, drives a gate only
 R1         res_high_po   0.35    69      0.35 V at 5 uA, about 69 kΩ
 C1 to C3   cap_mim_m3_1  18.8    18.8    2.15 pF, 0.15 us with R1
-M12 to 15  nfet_01v8     0.42    20      limiter sinks, two in series for W/L 1/95
+M12 to 27  nfet_01v8     0.42    5       limiter sinks, eight in series for W/L 1/95
 =========  ============  ======  ======  ===========================================
 
 The limiter sinks ``il1`` and ``il2`` copy the unit at the same current
-density, two 20 um devices in series because the kit bins end at L = 20 um,
-which gives about 50 nA each. They share the clamp of ``ref`` in power-down.
+density, eight 5 um devices in series, which gives about 50 nA each. The
+kit's bin for 0.42 um by 8 to 20 um has a negative Pclm at ss and -40 C, and
+ngspice stops on it, so no device uses that bin. They share the clamp of ``ref`` in power-down.
 
 The time constant of ``vgnd`` is 0.2 us with the 0.6 pF of OTA input gates
 and switch junctions that the bench adds. Internal wire loads are estimated as

@@ -203,19 +203,24 @@ on the revised plan.
        1.50 V to 0.68 V in 9 ns while OTA2 slewed its 10 pF, so ``a2`` fell
        to -0.515 V for 278 ns and CB lost 325 mV.
      - serious
-     - Open. A current-limited first path (saturating device or ramped gate)
-       or a load switch outside the loop is still to be chosen by
-       simulation.
-     - Row wake_time stays in ``signoff/pending`` with its figures. The rows
-       on the lowest virtual ground, the held-charge error and the RELEASE
-       settling are not built yet.
+     - The first reconnection is the new leaf ``limiter``: a saturated lvt
+       PMOS whose gate a replica holds one Vsg below the plate, about 100 nA
+       plus the replica's 50 nA, with its series switch on the OTA side.
+       The main tgates open one period before it at power-down (STOP_MAIN),
+       because opened together they moved the held voltage of CB by 8 mV.
+       See the note on charge lost at reconnection.
+     - Rows reconnect_headroom, held_error_integrator1 and 2 and
+       release_follow, for both input signs at every corner, and the wake
+       rows.
    * - W2
      - The ties close while the OTAs are still biased, and ``vcm`` fell from
        0.99 V to 0.78 V for 2 us.
      - serious
-     - Open. Series resistance in the ties and gating by a delayed ``on``
-       are still to be built.
-     - The row on the ``vcm`` pin current is not built yet.
+     - ``clkgen`` closes a tie only once ``on`` has been low for two gaps,
+       and each tie (leaf ``tieswitch``) has 200 kOhm on its ``vcm`` side.
+       The kick of the stage-1 clamp through Cc is measured but not mended.
+     - Rows vcm_pin_peak (after a reset in RUN, through power-down and the
+       wake) and pd_entry_low, every corner.
    * - W3
      - With Cc on ``o2`` the loop bench read 192 deg and 70 dB while a
        kicked run oscillated.
@@ -238,12 +243,12 @@ on the revised plan.
    * - W5
      - Figures that the review relies on were printed but judged by nothing.
      - serious
-     - Partly done. Project rows hold the follow-to-reconnect gap
-       (wake_follow_gap), the state register staying in RUN
-       (wake_run_held), the DC path's shift (loop_dc_path_shift) and each
-       output's place inside its swing (loop_swing_integrator1 and 2). The
-       power-down node voltages and the first ``ready`` after CLEAR have no
-       row yet.
+     - Project rows hold the follow-to-reconnect gap (wake_follow_gap), the
+       state register staying in RUN (wake_run_held, seq_run_held), the DC
+       path's shift (loop_dc_path_shift), each output's place inside its
+       swing (loop_swing_integrator1 and 2), the power-down node voltages
+       (pd_tie_error, pd_plate_margin, pd_entry_low) and the first
+       ``ready`` after CLEAR (seq_first_ready).
      - Those rows at every corner.
    * - W6
      - The pending key ``wake_time*`` also matched ``wake_time_below_mid``,
@@ -291,8 +296,12 @@ on the revised plan.
    * - W11
      - The sequencer bench expected hold to fall 1000 ns after follow.
      - minor
-     - Open. ``benches/seq/sequence.sp`` is not yet updated or run.
-     - Not covered yet.
+     - ``benches/seq/sequence.sp`` follows the RTL (hold_main a period
+       before hold at power-down) and runs in the configuration as bench
+       ``sequence``. Its clock is written out period by period, because
+       ngspice's repeating source set no breakpoint at about one rising edge
+       in five after 60 us, and the counter then lost counts.
+     - Rows seq_order, seq_first_ready and seq_run_held, every corner.
    * - W12
      - The size reasons for MPD and MPC had their current densities
        backwards. The phase-margin relation was applied outside its premise.
@@ -301,8 +310,12 @@ on the revised plan.
        ``ib2``.
      - minor
      - Densities corrected (MPD 0.25 uA/um, MPC 0.30 uA/um) and the 20 fF
-       added. The rest is open.
-     - ``doc/ota.rst``, ``benches/loop.sp``.
+       added. ``pc1``, ``pc2`` and ``tail`` are clamped to ``vdd`` and the
+       fold nodes to ``tail``. The pair's n-well junction is its
+       capacitance (94 fF from the drawn well), and the design script
+       prints the relation and a model with the stage-1 poles beside the
+       loop bench's margins.
+     - ``doc/ota.rst``, ``tests/test_design_ota.py``, the loop and kick rows.
    * - W13
      - The Makefile had no ``PDK_ROOT`` default and accepted netlists with
        missing symbols. ``scripts/synth_seq.ys`` was unused. One test tried
@@ -313,15 +326,18 @@ on the revised plan.
        "IS MISSING", the script removed, ``choose`` sorts its own input
        and the test gives both orders, Co2 is checked within 20 % of
        24.7 fF, and the three pins are driven through 50 Ohm. The vgnd
-       window miss at two crossings and the OTA settling at ss and 125 C
-       are still to be listed with the crossing runs.
+       window miss at the two passive crossings and the OTA's unity-gain
+       frequency under 4 MHz at ss and 125 C are recorded with the crossing
+       runs (``make crossings``, see the note on corner crossings).
      - ``tests/test_design_ztransfer.py``, ``tests/test_design_ngspice.py``.
    * - P1
      - A resistor of a few MOhm in the first path makes RELEASE ring with a
        damping of about 0.08.
      - serious
-     - Open, with W1.
-     - Not covered yet.
+     - The limiter's current is set by a saturated device, not a resistor.
+       Once the output has caught up, the loop closes through it and the
+       main tgates close at RUN entry.
+     - Row release_follow, both input signs, every corner.
    * - P2
      - The CPU budget of the revised plan did not close.
      - serious
@@ -336,5 +352,5 @@ on the revised plan.
    * - P4
      - The 10 uA limit on ``vcm`` failed at every STOP and at reset.
      - serious
-     - Open, with W2.
-     - Not covered yet.
+     - As W2. The wake benches reset the macro once in RUN.
+     - Rows vcm_pin_peak_above and vcm_pin_peak_below.

@@ -43,7 +43,13 @@ has about 0.28 V across it. ``ib`` sits at 0.44 V at ss_n40C_1v62, above the
 0.3 V compliance of the bias block's sink.
 
 With ``en`` low and ``en_b`` high, KP1 to KP4 pull ``ib``, ``vbpc``, ``m`` and
-``g3`` to ``vdd``, and KN1 to KN3 pull ``vbn``, ``o1`` and ``o2`` to ``vss``.
+``g3`` to ``vdd``, and KN1 and KN3 pull ``vbn`` and ``o2`` to ``vss``. KN2
+pulls ``o1`` down only through the diode KD2, so ``o1`` falls to about a
+threshold and not to ground. A full swing of ``o1`` kicked the lightly loaded
+output of the first OTA 0.52 V below ground through Cc at ss_n40C_1v62 and
+ff_125C_1v98, once the ties no longer held the outputs while the OTAs went
+off, and at ff the macro then lost tens of millivolts of held charge. MF
+and MS2 stay in weak inversion at the diode's leakage current.
 ``vbc`` and ``xpc`` follow through RB1 and RB2. KP5 and KP6 pull the mirror's
 cascode nodes ``pc1`` and ``pc2`` to ``vdd``. KP7 lifts ``tail`` and the
 pair's well to ``vdd``, so the pair's gate capacitance kicks ``inp`` and
@@ -52,7 +58,8 @@ pair's well to ``vdd``, so the pair's gate capacitance kicks ``inp`` and
 ``vdd`` and MN1 and MN2 hold the paths to ``vss``. PMOS clamps on the fold
 nodes stopped the biquad's operating point at ss_n40C_1v62 or ff_125C_1v98.
 While running, KN4 and KN5 see Vgs of about -0.2 V. Every supply path then
-holds a pfet_01v8 or nfet_01v8 with Vgs = 0, and no internal node floats. The
+holds a pfet_01v8 or nfet_01v8 with Vgs = 0, except MF and MS2 below their
+threshold, and no internal node floats. The
 cell holds no tie to ``vcm``.
 
 Ports
@@ -275,8 +282,9 @@ would have if its phase reached -180 deg at the top of the sweep.
 
 A pole in the right half plane far above the crossing hardly moves the phase
 there, so the loop gain cannot show it, and a kicked transient backs the
-margins. ``benches/kick.sp`` closes the loops of the same four states and
-drives a 2 ns current pulse into the inverting input: 10 fC while integrating,
+margins. ``benches/kick.sp`` closes the loops of the same four states, takes
+its operating point through bench-only switches that open 2 ns into each run,
+and drives a 2 ns current pulse into the inverting input: 10 fC while integrating,
 4 fC into the first follower and 6 fC into the second. This moves the OTA
 input by up to 13 mV at tt_027C_1v80. Each ``ringing_*`` figure is the
 output's peak-to-peak swing from 1.0 to 1.25 us after the kick over its swing
@@ -334,7 +342,7 @@ device generators and wires them. ``make ota-layout`` writes the GDS, the
 Magic cells and a C-only extraction into ``build/layout``, and the LVS
 netlist (the schematic without its capacitor estimates) into
 ``build/xschem/lvs``. ``make ota-layout-png`` draws ``doc/ota_layout.png``.
-The cell is 117 um by 139 um (16,300 um²).
+The cell is 117 um by 139 um (16,358 um² by the LVS check).
 
 .. image:: ota_layout.png
    :width: 60 %
@@ -371,7 +379,7 @@ Row    Content                                             Order
   the top cell.
 
 ``signoff run signoff/ota.toml`` checks the layout with KLayout's and Magic's
-DRC decks, matches Magic's extraction against the LVS netlist with netgen (39
+DRC decks, matches Magic's extraction against the LVS netlist with netgen (40
 devices and 8 ports after parallel devices are joined and the dummies
 dropped), and runs ``benches/ota_loop.sp`` on the extracted OTA. That bench
 is the biquad's loop bench for the output OTA alone: the loop opened at its
@@ -380,28 +388,29 @@ output in the integrating phase, with its switches, the capacitors and
 ``crossed_pair_drains`` crosses the drains of two inner units of the pair in
 the script, and LVS catches it.
 
-``signoff run signoff/ota.toml`` ended SIGNOFF PASS on 2026-12-25, with these
-figures of the extracted OTA:
+``signoff run signoff/ota.toml`` ended SIGNOFF PASS on 2026-12-25, after the
+diode KD2 was added under the ``o1`` clamp and with the limiter and tie
+switches of the biquad, with these figures of the extracted OTA:
 
 =====================================  ==============  ==============  ==============
 Figure                                 tt_027C_1v80    ss_n40C_1v62    ff_125C_1v98
 =====================================  ==============  ==============  ==============
-pm_deg (row pm_ota, at least 50)       74.01           77.77           68.68
-gm_db (row gm_ota, at least 8)         19.76           18.38           17.83
+pm_deg (row pm_ota, at least 50)       73.98           77.68           68.66
+gm_db (row gm_ota, at least 8)         19.71           18.14           17.79
 =====================================  ==============  ==============  ==============
 
 Limits and open points
 ----------------------
 
-- The gain margins of the first integrator fell by 3.4 to 10 dB with the pair
-  in 8 fingers and its 94 fF well capacitor, and the integrators' ringing
-  figures at ff_125C_1v98 rose to 0.064 and 0.034. Every row is still met
-  (gm1_db at least 26.9 dB against 8), but the cause has not been pinned down.
+- With the new clamps the integrators' ringing at ff_125C_1v98 rose to 0.064
+  and 0.034 in a kick bench that still took its operating point through 1 GH
+  inductors. Their own slow tail reached the late window; with switches in
+  their place the ringing reads 0.0024 and 0.0035 (see the note on the kick
+  bench's first time points).
 - The extracted OTA reads a lower unity-gain frequency than the schematic in
   the output integrator (2.79 MHz against 3.16 MHz at ss_n40C_1v62) and 0.9
-  to 1.4 deg less phase margin. The biquad's loop and kick rows run on the
-  schematic until the ``ota`` cell of the macro's configuration gets its
-  layout.
+  to 1.4 deg less phase margin. Every row of the macro's configuration now
+  runs on the extracted OTA.
 
 - The inner Miller loop (stage 2, the stage-3 mirror, Rc and Cc) oscillates
   near 270 MHz with a 0.3 pF load if Ro2 is raised by about 1.5 times, and a

@@ -61,7 +61,8 @@ set rows {
         {MD2   nfet 1.1  0.5  1 vss o2   o2}
         {MS3   nfet 1.1  0.5  2 vss g3   o2}
         {KN1   nfet 0.42 0.5  1 vss vbn  en_b}
-        {KN2   nfet 0.42 0.5  1 vss o1   en_b}
+        {KN2   nfet 0.42 0.5  1 vss k2   en_b}
+        {KD2   nfet 0.42 0.5  1 k2  o1   o1}
         {KN3   nfet 0.42 0.5  1 vss o2   en_b}
         {KN4   nfet 0.42 0.5  1 tail f1  en_b}
         {KN5   nfet 0.42 0.5  1 tail f2  en_b}

@@ -10,7 +10,7 @@ SEQ_SHORT := -Pcoquill_seq_tb.N_WAKE=2 -Pcoquill_seq_tb.N_READY=3 -Pcoquill_seq_
 
 .PHONY: seq seq-test
 
-seq: build/seq/coquill_seq.v build/seq/coquill_seq.spice
+seq: build/seq/coquill_seq.v build/seq/coquill_seq.spice build/seq/sequence_clock.inc
 
 # SYNTHESIS
 # abc can hang under a long TMPDIR, so its scratch folder is kept short.
@@ -27,6 +27,12 @@ build/seq/coquill_seq.spice: build/seq/coquill_seq.v scripts/seq_spice.py coquil
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	$(PYTHON) scripts/seq_spice.py $< --top coquill_seq --cells $(SEQ_KIT)/spice/sky130_fd_sc_hd.spice \
 		--models $(SEQ_DEVICE_MODELS) --liberty $(SEQ_LIBERTY) --ports "$(SEQ_PORTS)" -o $@
+
+# SEQUENCER BENCH CLOCK
+# The whole-macro clock, written out over the 210 us of benches/seq/sequence.sp
+build/seq/sequence_clock.inc: benches/clock.inc benches/seq/unroll_clock.py
+	@mkdir -p build/seq
+	$(PYTHON) benches/seq/unroll_clock.py $< --until-us 210 --output $@
 
 # LOGIC TESTS
 # The kit's flip-flop models switch 1 ns after the edge, so the gate-level

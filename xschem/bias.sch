@@ -113,27 +113,89 @@ C {devices/lab_pin.sym} 1600 -70 0 0 {name=l59 lab=vss}
 C {devices/capa.sym} 1600 100 0 0 {name=Cwire_vgnd m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1600 70 0 0 {name=l60 lab=vgnd}
 C {devices/lab_pin.sym} 1600 130 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M12 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M12 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -330 0 1 {name=l200 lab=il1}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l201 lab=ref}
-C {devices/lab_pin.sym} 1620 -270 0 1 {name=l202 lab=il1_s}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=l202 lab=il1_s1}
 C {devices/lab_pin.sym} 1620 -300 0 1 {name=l203 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M13 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -130 0 1 {name=l204 lab=il1_s}
-C {devices/lab_pin.sym} 1580 -100 0 0 {name=l205 lab=ref}
-C {devices/lab_pin.sym} 1620 -70 0 1 {name=l206 lab=vss}
-C {devices/lab_pin.sym} 1620 -100 0 1 {name=l207 lab=vss}
-T {limiter sink, 50 nA: two in series
-make W/L 1/95, the unit's density} 1650 -345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M14 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -330 0 1 {name=l208 lab=il2}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l209 lab=ref}
-C {devices/lab_pin.sym} 2020 -270 0 1 {name=l210 lab=il2_s}
-C {devices/lab_pin.sym} 2020 -300 0 1 {name=l211 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=M15 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -130 0 1 {name=l212 lab=il2_s}
-C {devices/lab_pin.sym} 1980 -100 0 0 {name=l213 lab=ref}
-C {devices/lab_pin.sym} 2020 -70 0 1 {name=l214 lab=vss}
-C {devices/lab_pin.sym} 2020 -100 0 1 {name=l215 lab=vss}
-T {limiter sink, 50 nA: two in series
-make W/L 1/95, the unit's density} 2050 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -140 0 0 {name=M13 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -170 0 1 {name=l204 lab=il1_s1}
+C {devices/lab_pin.sym} 1580 -140 0 0 {name=l205 lab=ref}
+C {devices/lab_pin.sym} 1620 -110 0 1 {name=l206 lab=il1_s2}
+C {devices/lab_pin.sym} 1620 -140 0 1 {name=l207 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 20 0 0 {name=M14 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -10 0 1 {name=l208 lab=il1_s2}
+C {devices/lab_pin.sym} 1580 20 0 0 {name=l209 lab=ref}
+C {devices/lab_pin.sym} 1620 50 0 1 {name=l210 lab=il1_s3}
+C {devices/lab_pin.sym} 1620 20 0 1 {name=l211 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 180 0 0 {name=M15 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 150 0 1 {name=l212 lab=il1_s3}
+C {devices/lab_pin.sym} 1580 180 0 0 {name=l213 lab=ref}
+C {devices/lab_pin.sym} 1620 210 0 1 {name=l214 lab=il1_s4}
+C {devices/lab_pin.sym} 1620 180 0 1 {name=l215 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 340 0 0 {name=M16 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 310 0 1 {name=l216 lab=il1_s4}
+C {devices/lab_pin.sym} 1580 340 0 0 {name=l217 lab=ref}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l218 lab=il1_s5}
+C {devices/lab_pin.sym} 1620 340 0 1 {name=l219 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M17 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 470 0 1 {name=l220 lab=il1_s5}
+C {devices/lab_pin.sym} 1580 500 0 0 {name=l221 lab=ref}
+C {devices/lab_pin.sym} 1620 530 0 1 {name=l222 lab=il1_s6}
+C {devices/lab_pin.sym} 1620 500 0 1 {name=l223 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 660 0 0 {name=M18 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l224 lab=il1_s6}
+C {devices/lab_pin.sym} 1580 660 0 0 {name=l225 lab=ref}
+C {devices/lab_pin.sym} 1620 690 0 1 {name=l226 lab=il1_s7}
+C {devices/lab_pin.sym} 1620 660 0 1 {name=l227 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 820 0 0 {name=M19 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 790 0 1 {name=l228 lab=il1_s7}
+C {devices/lab_pin.sym} 1580 820 0 0 {name=l229 lab=ref}
+C {devices/lab_pin.sym} 1620 850 0 1 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 1620 820 0 1 {name=l231 lab=vss}
+T {limiter sink, 50 nA: eight 0.42/5 in series
+make W/L 1/95, the unit's density. L 5 keeps
+to a bin whose ss model is valid at -40 C} 1650 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=M20 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -330 0 1 {name=l232 lab=il2}
+C {devices/lab_pin.sym} 1980 -300 0 0 {name=l233 lab=ref}
+C {devices/lab_pin.sym} 2020 -270 0 1 {name=l234 lab=il2_s1}
+C {devices/lab_pin.sym} 2020 -300 0 1 {name=l235 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -140 0 0 {name=M21 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -170 0 1 {name=l236 lab=il2_s1}
+C {devices/lab_pin.sym} 1980 -140 0 0 {name=l237 lab=ref}
+C {devices/lab_pin.sym} 2020 -110 0 1 {name=l238 lab=il2_s2}
+C {devices/lab_pin.sym} 2020 -140 0 1 {name=l239 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 20 0 0 {name=M22 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -10 0 1 {name=l240 lab=il2_s2}
+C {devices/lab_pin.sym} 1980 20 0 0 {name=l241 lab=ref}
+C {devices/lab_pin.sym} 2020 50 0 1 {name=l242 lab=il2_s3}
+C {devices/lab_pin.sym} 2020 20 0 1 {name=l243 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 180 0 0 {name=M23 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 150 0 1 {name=l244 lab=il2_s3}
+C {devices/lab_pin.sym} 1980 180 0 0 {name=l245 lab=ref}
+C {devices/lab_pin.sym} 2020 210 0 1 {name=l246 lab=il2_s4}
+C {devices/lab_pin.sym} 2020 180 0 1 {name=l247 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 340 0 0 {name=M24 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 310 0 1 {name=l248 lab=il2_s4}
+C {devices/lab_pin.sym} 1980 340 0 0 {name=l249 lab=ref}
+C {devices/lab_pin.sym} 2020 370 0 1 {name=l250 lab=il2_s5}
+C {devices/lab_pin.sym} 2020 340 0 1 {name=l251 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=M25 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 470 0 1 {name=l252 lab=il2_s5}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l253 lab=ref}
+C {devices/lab_pin.sym} 2020 530 0 1 {name=l254 lab=il2_s6}
+C {devices/lab_pin.sym} 2020 500 0 1 {name=l255 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 660 0 0 {name=M26 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l256 lab=il2_s6}
+C {devices/lab_pin.sym} 1980 660 0 0 {name=l257 lab=ref}
+C {devices/lab_pin.sym} 2020 690 0 1 {name=l258 lab=il2_s7}
+C {devices/lab_pin.sym} 2020 660 0 1 {name=l259 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 820 0 0 {name=M27 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 790 0 1 {name=l260 lab=il2_s7}
+C {devices/lab_pin.sym} 1980 820 0 0 {name=l261 lab=ref}
+C {devices/lab_pin.sym} 2020 850 0 1 {name=l262 lab=vss}
+C {devices/lab_pin.sym} 2020 820 0 1 {name=l263 lab=vss}
+T {limiter sink, 50 nA: eight 0.42/5 in series
+make W/L 1/95, the unit's density. L 5 keeps
+to a bin whose ss model is valid at -40 C} 2050 -345 0 0 0.2 0.2 {}

@@ -1,35 +1,30 @@
-coquill_seq gate netlist through reset, two wakes and power-down
-
-.include $ROOT/build/seq/coquill_seq.spice
-.param tper=2u
-
-* SIMULATOR
-* The kit's cell netlists carry no junction or wiring capacitance, so every
-* node gets 1 fF. Without it, and with the default charge tolerance, ngspice
-* steps over the internal switching of the flip-flops and flips their latches
-* on the wrong clock edge.
-.option cshunt=1e-15 chgtol=1e-16 trtol=1
+Coquill wake sequencer on transistors: reset, wake through CLEAR, first ready, power-down, second wake
+.include ../../build/seq/coquill_seq.spice
 
 * SUPPLIES
-* The sequencer has its own source, so its current excludes drivers and loads.
+* The sequencer has its own source, so its current excludes the drivers and loads.
 vseq vdd_seq 0 {vdd}
 vaux vdd_aux 0 {vdd}
 
-* INPUTS
-* Rising clk edges cross mid-supply at odd microseconds, falling edges at even ones.
-vclk clk_source 0 pulse(0 {vdd} 1u 5n 5n {tper/2-5n} {tper})
-vrst rst_source 0 pwl(0 0 4.5u 0 4.505u {vdd})
-ven en_source 0 pwl(0 0 17.5u 0 17.505u {vdd} 25.5u {vdd} 25.505u 0
-+ 49.5u 0 49.505u {vdd} 63.5u {vdd} 63.505u 0)
-rclk clk_source clk 1k
-rrst rst_source rst_n 1k
-ren en_source en 1k
+* CLOCK, RESET AND ENABLE
+* The kit's flip-flops are upset by long steps across a clock edge, so the
+* clock is the whole-macro benches' piecewise-linear ramp, whose points are
+* breakpoints. Its edges cross mid-supply 2.5 ns after each whole microsecond,
+* rising on the even ones. make seq writes it out period by period, because
+* ngspice drops breakpoints of the repeating source late in the record.
+.include ../../build/seq/sequence_clock.inc
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 1.5u 0 1.505u {vdd})
+rrst rst_s rst_n 50
+ven en_s 0 pwl(0 0 2.5u 0 2.505u {vdd} 170.5u {vdd} 170.505u 0 194.5u 0 194.505u {vdd})
+ren en_s en 50
 
 * SEQUENCER
 xseq clk rst_n en bias_en follow hold hold_main clear ties clk_en ready vdd_seq 0 coquill_seq
 
 * LOADS
-* A kit inverter on its own supply and 10 fF of wire stand in for each clkgen input.
+* A kit inverter on its own supply and 10 fF of wire stand in for each input
+* that an output drives in the macro.
 xload_bias bias_en 0 0 vdd_aux vdd_aux bias_en_b sky130_fd_sc_hd__inv_1
 xload_follow follow 0 0 vdd_aux vdd_aux follow_b sky130_fd_sc_hd__inv_1
 xload_hold hold 0 0 vdd_aux vdd_aux hold_b sky130_fd_sc_hd__inv_1
@@ -47,89 +42,94 @@ cload_ties ties 0 10f
 cload_clk_en clk_en 0 10f
 cload_ready ready 0 10f
 
-.save v(en) v(bias_en) v(follow) v(hold) v(hold_main) v(clear) v(ties) v(clk_en) v(ready) i(vseq)
-.tran 10n 76u 0 100n
+.control
+set num_threads=1
+save vdd_seq bias_en follow hold hold_main clear ties clk_en ready vseq#branch
+tran 200n 210u
+rusage all
+let half = 0.5*v(vdd_seq)[0]
 
-* FIRST WAKE THROUGH CLEAR
-.meas tran t_en_on1 when v(en)={vdd/2} rise=1
-.meas tran t_bias_on1 when v(bias_en)={vdd/2} rise=1
-.meas tran t_follow_on1 when v(follow)={vdd/2} rise=1
-.meas tran t_ties_off1 when v(ties)={vdd/2} fall=1
-.meas tran t_clear_on when v(clear)={vdd/2} rise=1
-.meas tran t_hold_off1 when v(hold)={vdd/2} fall=1
-.meas tran t_hold_main_off1 when v(hold_main)={vdd/2} fall=1
-.meas tran t_clear_off when v(clear)={vdd/2} fall=1
-.meas tran t_follow_off1 when v(follow)={vdd/2} fall=1
-.meas tran t_run1 when v(clk_en)={vdd/2} rise=1
-.meas tran t_stop1 when v(clk_en)={vdd/2} fall=1
-.meas tran t_hold_on1 when v(hold)={vdd/2} rise=1
-.meas tran t_hold_main_on1 when v(hold_main)={vdd/2} rise=1
-.meas tran t_ties_on1 when v(ties)={vdd/2} rise=1
-.meas tran t_bias_off1 when v(bias_en)={vdd/2} fall=1
-
-* SECOND WAKE THROUGH RELEASE
-.meas tran t_en_on2 when v(en)={vdd/2} rise=2
-.meas tran t_follow_on2 when v(follow)={vdd/2} rise=2
-.meas tran t_follow_off2 when v(follow)={vdd/2} fall=2
-.meas tran t_hold_off2 when v(hold)={vdd/2} fall=2
-.meas tran t_hold_main_off2 when v(hold_main)={vdd/2} fall=2
-.meas tran t_run2 when v(clk_en)={vdd/2} rise=2
-.meas tran t_ready_on when v(ready)={vdd/2} rise=1
-.meas tran t_stop2 when v(clk_en)={vdd/2} fall=2
-.meas tran t_ready_off when v(ready)={vdd/2} fall=1
-.meas tran t_hold_on2 when v(hold)={vdd/2} rise=2
-.meas tran t_ties_on2 when v(ties)={vdd/2} rise=2
-.meas tran t_bias_off2 when v(bias_en)={vdd/2} fall=2
-
-* STEADY WINDOWS
-* Each pair gives the highest output that must be low and the lowest that must be high.
-.meas tran off_low max par('max(max(max(v(bias_en),v(follow)),max(v(clear),v(clk_en))),v(ready))') from=7u to=17u
-.meas tran off_high min par('min(min(v(hold),v(hold_main)),v(ties))') from=7u to=17u
-.meas tran clear_low max par('max(max(max(v(hold),v(hold_main)),max(v(ties),v(clk_en))),v(ready))') from=21.1u to=22.9u
-.meas tran clear_high min par('min(min(v(bias_en),v(follow)),v(clear))') from=21.1u to=22.9u
-.meas tran cleared_run_low max par('max(max(max(v(follow),v(hold)),max(v(hold_main),v(clear))),max(v(ties),v(ready)))') from=23.1u to=28.9u
-.meas tran wake_low max par('max(max(v(clear),v(ties)),max(v(clk_en),v(ready)))') from=53.1u to=54.9u
-.meas tran wake_high min par('min(min(v(bias_en),v(follow)),min(v(hold),v(hold_main)))') from=53.1u to=54.9u
-.meas tran run_low max par('max(max(max(v(follow),v(hold)),max(v(hold_main),v(clear))),v(ties))') from=61.1u to=66.9u
-.meas tran run_high min par('min(min(v(bias_en),v(clk_en)),v(ready))') from=61.1u to=66.9u
-.meas tran stop_low max par('max(max(max(v(follow),v(clear)),max(v(ties),v(clk_en))),v(ready))') from=69.1u to=70.9u
-.meas tran stop_high min par('min(min(v(bias_en),v(hold)),v(hold_main))') from=69.1u to=70.9u
-
-* SUPPLY CURRENT
-.meas tran ipd_reset avg i(vseq) from=7u to=17u
-.meas tran ipd avg i(vseq) from=37u to=47u
-.meas tran irun avg i(vseq) from=59u to=65u
-
-* FIGURES
-.meas tran wake_delay_ns param='(max(t_bias_on1,max(t_follow_on1,t_ties_off1))-t_en_on1)*1e9'
-.meas tran clear_entry_us param='(t_clear_on-t_en_on1)*1e6'
-.meas tran clear_cycles param='(t_clear_off-t_clear_on)/tper'
-.meas tran stop_hold_cycles param='(t_hold_on1-t_stop1)/tper'
-.meas tran stop_ties_cycles param='(t_ties_on1-t_stop1)/tper'
-.meas tran stop_off_cycles param='(t_bias_off1-t_stop1)/tper'
-.meas tran wake_entry_us param='(t_follow_off2-t_en_on2)*1e6'
-.meas tran release_gap_ns param='(t_hold_off2-t_follow_off2)*1e9'
-.meas tran release_cycles param='(t_run2-t_follow_off2)/tper'
-.meas tran ready_cycles param='(t_ready_on-t_run2)/tper'
-.meas tran ipd_reset_ua param='-ipd_reset*1e6'
-.meas tran ipd_ua param='-ipd*1e6'
-.meas tran irun_ua param='-irun*1e6'
+* EXPECTED SEQUENCE
+* Each list holds an output's level after reset, then the times of its edges
+* in microseconds. The clock and en cross mid-supply 2.5 ns after each. en
+* rises at 2.5 us, CLEAR is entered at 6 us and RUN at 8 us, and ready rises
+* 80 periods later. en falls at 170.5 us, STOP is entered at 174 us, and
+* STOP_MAIN, STOP_HOLD, STOP_TIES and OFF follow a period apart. en rises again
+* at 194.5 us, WAKE is entered at 198 us, RELEASE at 200 us and RUN at 202 us,
+* and ready rises two periods later.
+compose bias_en_edges values 0 2.5 182 194.5
+compose follow_edges values 0 2.5 8 194.5 200
+compose hold_edges values 1 6 178 200
+compose hold_main_edges values 1 6 176 202
+compose clear_edges values 0 6 8
+compose ties_edges values 1 2.5 180 194.5
+compose clk_en_edges values 0 8 174 202
+compose ready_edges values 0 168 174 206
 
 * ORDER CHECK
-* Simultaneous changes must lie within 20 ns of each other, cycle counts
-* within 1 % of a whole number, and steady outputs within 10 % of a rail.
-.meas tran order_errors param='(abs(t_hold_off1-t_clear_on) > 20n) + (abs(t_hold_main_off1-t_clear_on) > 20n)
-+ + (abs(t_follow_off1-t_clear_off) > 20n) + (abs(t_run1-t_clear_off) > 20n)
-+ + (abs(t_hold_main_on1-t_hold_on1) > 20n) + (abs(t_ready_off-t_stop2) > 20n)
-+ + (abs(t_hold_main_off2-t_run2) > 20n) + (abs(t_follow_on2-t_en_on2) > 20n)
-+ + (abs(clear_entry_us-3.5) > 0.02) + (abs(wake_entry_us-5.5) > 0.02)
-+ + (abs(clear_cycles-1) > 0.01) + (abs(stop_hold_cycles-1) > 0.01)
-+ + (abs(stop_ties_cycles-2) > 0.01) + (abs(stop_off_cycles-3) > 0.01)
-+ + (abs(release_gap_ns-1000) > 20) + (abs(release_cycles-1) > 0.01) + (abs(ready_cycles-2) > 0.01)
-+ + (abs((t_hold_on2-t_stop2)/tper-1) > 0.01) + (abs((t_ties_on2-t_stop2)/tper-2) > 0.01)
-+ + (abs((t_bias_off2-t_stop2)/tper-3) > 0.01) + (wake_delay_ns > 20)
-+ + (off_low > 0.1*vdd) + (off_high < 0.9*vdd) + (clear_low > 0.1*vdd) + (clear_high < 0.9*vdd)
-+ + (cleared_run_low > 0.1*vdd) + (wake_low > 0.1*vdd) + (wake_high < 0.9*vdd)
-+ + (run_low > 0.1*vdd) + (run_high < 0.9*vdd) + (stop_low > 0.1*vdd) + (stop_high < 0.9*vdd)'
+* Comparisons are written gt and lt, because a let line takes > as output
+* redirection. Every edge must come within 100 ns of its expected time. The expected
+* edges of one output lie at least 2 us apart, so a late, early, missing or
+* extra edge is counted, and so is a wrong level after reset.
+let order_errors = 0
+foreach output bias_en follow hold hold_main clear ties clk_en ready
+  let expected = {$output}_edges
+  let edges = length(expected) - 1
+  let above = v($output) gt half
+  let points = length(above)
+  let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points - 1)
+  let crossings_{$output} = crossings
+  meas tran start_level find v($output) at=2.4u
+  if abs(start_level - expected[0]*2*half) gt 0.2*half
+    echo $output is at $&start_level V after reset
+    let order_errors = order_errors + 1
+  end
+  let measured = edges
+  if abs(crossings - edges) gt 0.5
+    echo $output has $&crossings edges where $&edges are expected
+    let order_errors = order_errors + abs(crossings - edges)
+    if crossings lt edges
+      let measured = crossings
+    end
+  end
+  let edge = 1
+  while edge lt measured + 0.5
+    let edge_time = -1
+    meas tran edge_time when v($output)=$&half cross=$&edge
+    if abs(edge_time - expected[edge]*1u - 2.5n) gt 100n
+      echo $output edge $&edge at $&edge_time s
+      let order_errors = order_errors + 1
+    end
+    let edge = edge + 1
+  end
+end
 
+* FIRST READY AFTER CLEAR
+* A missing RUN entry or ready edge reads as the whole record, so the row fails.
+let first_ready_us = 210
+if crossings_clk_en gt 0.5
+  if crossings_ready gt 0.5
+    meas tran run_entry when v(clk_en)=$&half cross=1
+    meas tran ready_rise when v(ready)=$&half cross=1
+    let first_ready_us = (ready_rise - run_entry)*1e6
+  end
+end
+let first_ready_error_periods = (first_ready_us - 160)/2
+
+* STATE REGISTER HELD IN RUN
+meas tran clk_en_low_clear min v(clk_en) from=8.1u to=173.9u
+meas tran clk_en_low_wake min v(clk_en) from=202.1u to=210u
+let run_held = clk_en_low_clear/(2*half)
+if clk_en_low_wake lt clk_en_low_clear
+  let run_held = clk_en_low_wake/(2*half)
+end
+
+* POWER-DOWN CURRENT
+* The window holds five whole periods of OFF, in which the free clock still
+* drives the synchroniser and the clock gate.
+meas tran ipd avg i(vseq) from=184u to=194u
+let ipd_seq_ua = -ipd*1e6
+
+print order_errors first_ready_us first_ready_error_periods run_held ipd_seq_ua
+.endc
 .end

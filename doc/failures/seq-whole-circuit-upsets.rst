@@ -157,3 +157,19 @@ use a plain clock, because no flip-flop is simulated there. The wake benches
 hold project rows on the state register staying in RUN (``run_held``) and on
 the follow-to-reconnect gap at every corner. Their cost is in the note on the
 wake bench.
+
+Repeating clock source
+----------------------
+
+The sequencer's own bench, run for 210 us with ``benches/clock.inc``, raised
+``ready`` at 140 us instead of 168 us at tt_027C_1v80. ngspice's repeating
+PWL source (``r=0``) set no breakpoint at about one rising edge in five
+after 60 us (21 of 198 edges in 200 us), and steps of up to 11 ns then
+crossed those edges. A 4-bit counter of the same cells on the gated clock
+counted 16 times wrong at tt and twice at ff with the repeating source, and
+never with the same points written out period by period
+(``benches/seq/unroll_clock.py``). The sequencer bench now uses the
+written-out clock. The whole-macro wake benches still use the repeating
+source over 187 us; their rows on the state register (wake_run_held) and
+the follow-to-reconnect gap held at every corner, but the same loss may
+strike there, and the written-out clock is the remedy to try first.

@@ -21,10 +21,12 @@ their charge, so only the two OTAs have to recover.
 
 | Block | Source | Contents |
 |---|---|---|
-| `ota` | `xschem/ota.sch` | three-stage OTA, Cc with Rc (res_high_po), feedforward gmf, power-down clamps |
+| `ota` | `xschem/ota.sch`, `layout/ota.tcl` | three-stage OTA, Cc with Rc (res_high_po), feedforward gmf, power-down clamps; drawn by a Magic script |
 | `bias` | `xschem/bias.sch` | switched 10 uA input, OTA bias lines, `vgnd` from a poly divider with MIM decoupling |
 | `clkgen` | `xschem/clkgen.sch` | non-overlapping phases, break-before-make follow, hold and tie drivers |
 | `tgate`, `nswitch` | `xschem/` | signal-side transmission gate and OTA-side NMOS switch |
+| `limiter` | `xschem/limiter.sch` | current-limited first reconnection of a held output plate |
+| `tieswitch` | `xschem/tieswitch.sch` | power-down tie, a transmission gate with 200 kΩ |
 | `caparray` | `xschem/caparray.sch` | every capacitor as unit cap_mim_m3_1 instances |
 | `biquad`, `coquill_core`, `coquill` | `spice/` | compositions, one supply branch for each block |
 | `coquill_seq` | `rtl/coquill_seq.sv` | wake sequencer, synthesised by Yosys to sky130_fd_sc_hd |
@@ -82,13 +84,14 @@ each bench, from its run logs:
 ## Commands
 
 Both commands need the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`),
-xschem, Yosys, Icarus Verilog, ngspice and the `signoff` command.
+xschem, Magic, Yosys, Icarus Verilog, ngspice and the `signoff` command.
 
     make          # builds every netlist from source, runs the whole filter at tt_027C_1v80
     make check    # pytest, sequencer testbenches, generated-file checks, signoff run on each configuration
 
 `signoff` is the project's sign-off tool, and the project needs it to build
-its verdict. `make check` ends with `signoff run signoff/coquill.toml`, whose
+its verdict. `make check` ends with `signoff run` on each configuration in
+`signoff/` (`coquill.toml` for the macro, `ota.toml` for the drawn OTA), whose
 last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list of open items in
 `signoff/pending`, which `.ci/run` prints.
