@@ -6,8 +6,8 @@ Coquill is a second-order Butterworth low-pass filter with a corner of
 SKY130 process at 1.8 V. It drives the 10 pF sampling capacitor of a SAR ADC,
 which samples the output at the falling edge of ``clk``. In power-down the
 integrating capacitors are isolated and hold their charge, so that after
-``en`` rises only the two OTAs have to recover. The wake-up times measured so
-far are in the results table of the README.
+``en`` rises only the two OTAs have to recover. The measured wake-up times
+are in the results table of the README.
 
 Pins
 ----
@@ -34,10 +34,14 @@ Operation
 After reset the first rise of ``en`` runs CLEAR, which discharges both
 integrating capacitors, and ``ready`` rises 80 clock periods after RUN is
 entered, once the output has settled from ``vgnd``. Every later wake holds
-the capacitors isolated while the OTAs start as followers, reconnects them
-and raises ``ready`` two periods after RUN is entered. When ``en`` falls the
-clocks stop after a complete phase 1, the capacitors are isolated, the ties
-close and the bias turns off.
+the capacitors isolated while the OTAs start as followers at ``vgnd``
+(WAKE), reconnects each output plate to its OTA through a current limiter
+for one period (RELEASE), closes the main switches at the entry of RUN and
+raises ``ready`` two periods later. When ``en`` falls the clocks stop after
+a complete phase 1, the main switches open, a period later the limiters and
+the virtual-ground switches isolate the capacitors, and two periods after
+that the bias turns off. The ties to ``vcm`` (200 kΩ each) close once the
+OTAs are off.
 
 Characteristics
 ---------------
@@ -50,18 +54,19 @@ table of the README. The design targets at tt_027C_1v80 are a gain of
 .. image:: wake_tt.png
 
 The plot (``scripts/plot_wake.py`` on the wake records of the ``signoff run``
-that ``.ci/run`` made of commit 5df129f on 2026-12-25) shows the error at each
-ADC sampling instant after ``en`` rises, for both input signs at the three
-corners where they are worst. The charge lost at reconnection is open (see
-the failure notes).
+that ``.ci/run`` made of commit 10d84ce on 2026-12-25, with the extracted
+OTA) shows the error at each ADC sampling instant after ``en`` rises, for
+both input signs at the three corners. Every case is inside 5 mV from the
+first reading after RUN entry on, and the interpolated wake-up times are 6.6
+to 7.3 us.
 
 Simulation time
 ---------------
 
-The whole macro has 1434 transistors, 1059 of them in the sequencer's kit
-cells, and a simulated microsecond of it costs about 4 s of ngspice with
-device bypass (set in the wake decks only), because the flip-flops need short steps through every clock
-edge (see the failure notes on sequencer upsets and on the wake bench's
-cost). The filter and offset benches hold the sequencer's outputs with a tie
-cell and cost about 0.3 s per simulated microsecond. The CPU time of each
-bench in the CI run is in the README.
+Most of the macro's transistors are the sequencer's kit cells, and a
+simulated microsecond of the whole macro costs about 4 s of ngspice with
+device bypass (set in the wake decks only), because the flip-flops need
+short steps through every clock edge (see the failure notes on sequencer
+upsets and on the wake bench's cost). The filter and offset benches hold
+the sequencer's outputs with a tie cell and cost about 0.3 s per simulated
+microsecond. The CPU time of each bench in the CI run is in the README.

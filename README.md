@@ -2,9 +2,8 @@
 
 Coquill is a switched-capacitor low-pass filter macro for SKY130 at 1.8 V. It
 is a 10 kHz Butterworth biquad clocked at 500 kHz that drives the 10 pF input
-of a SAR ADC. It is meant to wake from power-down to a settled output within
-a few microseconds; the wake-up times measured so far are in the results
-below. During power-down the integrating capacitors are isolated and hold
+of a SAR ADC, and it wakes from power-down to an output within 5 mV of its
+held value in 6.6 to 7.3 us at the three corners (results below). During power-down the integrating capacitors are isolated and hold
 their charge, so only the two OTAs have to recover.
 
 ```
@@ -37,49 +36,58 @@ failure met so far has a short note in `doc/failures/`.
 
 ## Results
 
-All figures below come from the schematic (no layout is extracted yet), in
-the `signoff run signoff/coquill.toml` that `.ci/run` made of commit 5df129f
-on 2026-12-25, which ended SIGNOFF OPEN. The macro is simulated whole: the
-wake benches run the sequencer as the kit's cell transistors, and the filter
-and offset benches hold its outputs at their RUN levels with a kit tie cell.
-`signoff/pending` lists every row that is not met.
+All figures below come from the `signoff run` of each configuration that
+`.ci/run` made of commit 10d84ce on 2026-12-25: `signoff/coquill.toml`
+ended SIGNOFF OPEN and `signoff/ota.toml` SIGNOFF PASS. The OTA is the
+extraction of its Magic layout (capacitance only) in every bench, and every
+other block is its schematic with junction areas and wire-load estimates.
+The wake and sequencer benches run the sequencer as the kit's cell
+transistors, and the filter and offset benches hold its outputs at their RUN
+levels with a kit tie cell. `signoff/pending` lists every row that is not
+met.
 
 | Figure | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
-| gain at 10 kHz (dB) | -3.5 to -2.5 | -2.96 | -2.99 | -2.95 |
-| active supply current (uA) | 300 at tt | 156.9 | 150.3 | 162.7 |
-| peak of v1 / vout for 0.2 V in (mV) | v1 at most vout | 131 / 147 | 130 / 146 | 132 / 148 |
-| phase margin, integrators 1 / 2 (deg) | 50 | 82.8 / 75.0 | 82.7 / 79.2 | 78.7 / 69.6 |
-| gain margin, integrators 1 / 2 (dB) | 8 | 33.4 / 22.6 | 36.9 / 20.5 | 35.6 / 20.2 |
-| phase margin, followers 1 / 2 (deg) | 50 | 82.3 / 73.0 | 85.7 / 77.0 | 77.1 / 66.3 |
-| gain margin, followers 1 / 2 (dB) | 8 | 30.0 / 18.9 | 30.5 / 19.0 | 31.9 / 16.9 |
-| ringing left after 1 us, worst loop state | 0.1 | 1.8e-4 | 4.1e-4 | 0.023 |
-| power-down current (uA) | 2 at ff | 0.054 | 0.043 | 0.211 |
-| wake-up time, input vcm + 0.5 V (us) | 20 | 18.09 | 5.72 | not settled: 25.90, 14 mV off at the end |
-| wake-up time, input vcm - 0.5 V (us) | 20 | 5.18 | 5.06 | not settled: 25.90, 69 mV off at the end |
-| output offset sigma, 30 samples (mV) | 5 at tt | 2.74 | | |
+| gain at 10 kHz (dB) | -3.5 to -2.5 | -2.96 | -2.98 | -2.94 |
+| active supply current (uA) | 300 at tt | 149.3 | 136.8 | 159.4 |
+| peak of v1 / vout for 0.2 V in (mV) | v1 at most vout | 133 / 147 | 130 / 146 | 138 / 148 |
+| phase margin, integrators 1 / 2 (deg) | 50 | 81.2 / 74.0 | 81.3 / 77.7 | 76.8 / 68.7 |
+| gain margin, integrators 1 / 2 (dB) | 8 | 26.8 / 19.7 | 24.9 / 18.1 | 25.8 / 17.8 |
+| phase margin, followers 1 / 2 (deg) | 50 | 80.3 / 71.7 | 83.9 / 75.4 | 74.8 / 65.1 |
+| gain margin, followers 1 / 2 (dB) | 8 | 26.2 / 16.3 | 25.5 / 16.4 | 24.8 / 14.7 |
+| drawn OTA alone, phase / gain margin (deg / dB) | 50 / 8 | 74.0 / 19.7 | 77.7 / 18.1 | 68.7 / 17.8 |
+| ringing left after 1 us, worst loop state | 0.1 | 3.0e-4 | 6.3e-4 | 3.5e-3 |
+| power-down current (uA) | 2 at ff | 0.054 | 0.043 | 0.214 |
+| wake-up time, input vcm + 0.5 V (us) | 20 | 6.56 | 7.32 | 6.79 |
+| wake-up time, input vcm - 0.5 V (us) | 20 | 7.14 | 6.76 | 7.33 |
+| peak current of the vcm pin, reset, power-down, wake (uA) | 10 | 7.2 | 6.6 | 7.5 |
+| output offset sigma, 30 samples (mV) | 5 at tt | 2.78 | | |
 
-The wake records end 25.9 us after `en` rises, so an output that has not
-settled by then prints that length as its wake-up time. With either input
-sign, the held capacitors lose charge when they reconnect after power-down
-(see `doc/failures/wake-run-entry.rst`), and at ff_125C_1v98 the output is
-still far off at the end of the record. The power-down current at
-ff_125C_1v98 is 0.172 uA in the sequencer and 0.037 uA in `clkgen`. The
-planted fault (Cc joined to the stage-2 output) is caught by row
-pm_integrator2. The model, logic and flow rows are not built yet.
+Every locked row on transistors is met at every corner it names, and the
+wake-up meets the 8 us design target at every corner with both input signs.
+Still missed are project rows of the reconnection and of power-down: at the
+end of the single RELEASE period an output can still be 0.49 V from its
+plate (ss, above mid-supply), so a virtual ground touches ground when the
+main switches close, and the held voltage moves by up to 1.5 mV across
+power-down at ff_125C_1v98 (1 mV aimed). The power-down current at
+ff_125C_1v98 is 0.174 uA in the sequencer and 0.038 uA in `clkgen`. The
+planted faults are caught: Cc joined to the stage-2 output by row
+pm_integrator2, and two crossed drains of the pair by LVS of the drawn OTA.
+The model, logic and flow rows are not built yet.
 
 ![wake after power-down](doc/wake_tt.png)
 
-The run took 17 min 55 s on 8 cores and 6,255 CPU-s in all. ngspice time of
+The run took 20 min 10 s on 8 cores and 8,096 CPU-s in all. ngspice time of
 each bench, from its run logs:
 
 | Bench | Runs | CPU-s in all | Longest run (s) |
 |---|---|---|---|
-| wake | 3 | 2,164 | 728 |
-| wake_below | 3 | 2,082 | 710 |
-| offset | 30 | 1,120 | 45 |
-| filter | 3 | 451 | 167 |
-| loop, kick | 3 each | not printed by the decks | |
+| wake | 3 | 2,207 | 781 |
+| wake_below | 3 | 2,042 | 702 |
+| offset | 30 | 1,672 | 74 |
+| sequence | 3 | 1,253 | 443 |
+| filter | 3 | 528 | 189 |
+| loop, kick, ota_loop | 3 each | not printed by the decks | |
 
 ## Commands
 
