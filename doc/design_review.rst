@@ -218,7 +218,9 @@ on the revised plan.
      - serious
      - ``clkgen`` closes a tie only once ``on`` has been low for two gaps,
        and each tie (leaf ``tieswitch``) has 200 kOhm on its ``vcm`` side.
-       The kick of the stage-1 clamp through Cc is measured but not mended.
+       The stage-1 clamp pulls ``o1`` down through a diode (KD2), so Cc no
+       longer kicks the first OTA's output below ground when the OTAs go off
+       (it reached -0.52 V at ss and ff with a plain clamp).
      - Rows vcm_pin_peak (after a reset in RUN, through power-down and the
        wake) and pd_entry_low, every corner.
    * - W3

@@ -59,3 +59,19 @@ ff_125C_1v98 with the input above mid-supply then ended 62 mV off, the macro
 drew 7.0 uA in power-down, and the development copy showed a 7.6 mV error
 from the first clock phases on, so the ties went back to ``vcm``. The row
 pd_plate_margin holds the plates 0.1 V clear of both rails and stays open.
+
+Open: the output has not followed its plate at the end of RELEASE
+------------------------------------------------------------------
+
+In the ``signoff run`` of commit 10d84ce every wake row was met (6.6 to
+7.3 us), but at the end of the single RELEASE period an output was still up
+to 486 mV from its plate (ss_n40C_1v62, input above mid-supply) and 392 mV
+(tt_027C_1v80, below), so the main tgates closed on that gap and ``a1``
+touched -0.043 V. In the development copy at ss_n40C_1v62 the first OTA's
+output ran to ground during RELEASE while its plate, drifted to 0.15 V in
+power-down, needed charge from the OTA: below about 0.6 V the limiter's
+replica cannot put its gate a Vsg under the plate, and the path is weak in
+that direction. A limiter twice as wide (MLIM 1.68 um) left ``a1`` at
+-0.042 V in the same copy, so the width is not the lever. Still to try:
+keeping the plate pairs from drifting in power-down, and a second RELEASE
+period.
