@@ -2,42 +2,12 @@ Coquill kick bench: ringing of each OTA loop after a small charge kick, switches
 .include ../spice/biquad.spice
 .param sp1=1 sp2=0 shold=1 sfol=0 kshift=1 kick1=0 kick2=0
 
-* SOURCES
-vsup vdd 0 {vdd}
-vcm_src vcm_s 0 {vdd/2}
-rcm vcm_s vcm 500
-vin_src vin_s 0 {vdd/2}
-rin vin_s vin 1k
-iref vdd ibias 10u
-rref vdd ibias 10meg
-
-* FROZEN SWITCH CONTROLS
-vp1 p1 0 {vdd*sp1}
-vp1b p1_b 0 {vdd*(1-sp1)}
-vp1e p1e 0 {vdd*sp1}
-vp1eb p1e_b 0 {vdd*(1-sp1)}
-vp2 p2 0 {vdd*sp2}
-vp2b p2_b 0 {vdd*(1-sp2)}
-vp2e p2e 0 {vdd*sp2}
-vp2eb p2e_b 0 {vdd*(1-sp2)}
-vhv hv 0 {vdd*shold}
-vhvb hv_b 0 {vdd*(1-shold)}
-vhm hm 0 {vdd*shold}
-vhmb hm_b 0 {vdd*(1-shold)}
-vfol fol 0 {vdd*sfol}
-vfolb fol_b 0 {vdd*(1-sfol)}
-vtie tie 0 0
-vtieb tie_b 0 {vdd}
-von on 0 {vdd}
-vonb on_b 0 0
+.include frozen.inc
 
 * BIQUAD, LOOPS CLOSED
 xbq vdd vdd vdd 0 vin vcm vgnd v1 v1 vout vout a1 a2 ib1 ib2
 + il1 il2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b biquad
 xbias vdd 0 ibias ib1 ib2 vgnd on on_b il1 il2 bias
-cload vout 0 10p
-cwire_ib1 ib1 0 20f
-cwire_ib2 ib2 0 20f
 
 * BENCH-ONLY DC PATHS
 * For the operating point only, each inverting input is joined to its output,

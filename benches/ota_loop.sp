@@ -9,42 +9,14 @@ Coquill OTA loop bench: Tian loop gain of the output OTA in the biquad, integrat
 .include ../build/xschem/sub/tieswitch.spice
 .include ../build/xschem/sub/caparray.spice
 
-* SOURCES
-vsup vdd 0 {vdd}
-vcm_src vcm_s 0 {vdd/2}
-rcm vcm_s vcm 500
-vin_src vin_s 0 {vdd/2}
-rin vin_s vin 1k
-iref vdd ibias 10u
-rref vdd ibias 10meg
-
 * SWITCHES FROZEN IN PHASE 2, RUN
-vp1 p1 0 0
-vp1b p1_b 0 {vdd}
-vp1e p1e 0 0
-vp1eb p1e_b 0 {vdd}
-vp2 p2 0 {vdd}
-vp2b p2_b 0 0
-vp2e p2e 0 {vdd}
-vp2eb p2e_b 0 0
-vhv hv 0 {vdd}
-vhvb hv_b 0 0
-vhm hm 0 {vdd}
-vhmb hm_b 0 0
-vfol fol 0 0
-vfolb fol_b 0 {vdd}
-vtie tie 0 0
-vtieb tie_b 0 {vdd}
-von on 0 {vdd}
-vonb on_b 0 0
+.param sp1=0 sp2=1 shold=1 sfol=0
+.include frozen.inc
 
 * BIQUAD, LOOP OPENED AT THE OUTPUT OTA
 xbq vdd vdd vdd 0 vin vcm vgnd v1 v1 vout vout_ota a1 a2 ib1 ib2
 + il1 il2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b biquad
 xbias vdd 0 ibias ib1 ib2 vgnd on on_b il1 il2 bias
-cload vout 0 10p
-cwire_ib1 ib1 0 20f
-cwire_ib2 ib2 0 20f
 vprobe vout_ota vout dc 0 ac 0
 iprobe 0 vout_ota dc 0 ac 0
 
