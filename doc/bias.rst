@@ -109,9 +109,9 @@ Corner crossings
 ----------------
 
 ``bias_wake`` was run once at each crossing of the operating range by
-``make crossings CROSSINGS_NETLISTS=build/work/cross/xschem`` on 2026-12-25.
-The target runs ``signoff run long/crossings.toml``, and the netlists were
-written by xschem from the schematics of commit ed01d1a. The crossings are ss
+``make crossings`` on 2026-12-25, with ``CROSSINGS_NETLISTS`` naming a folder
+of netlists that xschem wrote from the schematics of commit ed01d1a. The
+target runs ``signoff run long/crossings.toml``. The crossings are ss
 at 125 C with high R and C at 1.62 V and at 1.98 V, ff at 125 C and 1.62 V
 with low R and C, and the two outer sign-off corners with their passives at
 the other end (ss with low R and C, ff with high R and C). The configuration

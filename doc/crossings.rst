@@ -51,9 +51,8 @@ The run
 -------
 
 All figures here come from
-``make crossings CROSSINGS_NETLISTS=build/work/cross/xschem`` on 2026-12-25,
-which ran ``signoff run long/crossings.toml -j 2 --out build/work/cross/run
--D netlists=build/work/cross/xschem``. The netlists were written by xschem
+``make crossings`` on 2026-12-25, which ran ``signoff run long/crossings.toml
+-j 2`` with ``-D netlists`` naming a folder of netlists that xschem wrote
 from the schematics of commit ed01d1a, because the OTA schematic was being
 changed in the working tree at the time. The verdict was SIGNOFF FAIL, with
 19 of 21 rows met. The two misses are described below. At the three sign-off
@@ -132,11 +131,10 @@ We ran ``ota_loop_vgnd``, the loop bench with ``vgnd`` as a parameter, at
 each of those crossings with its own ``vgnd``, on 2026-12-25::
 
     signoff sim long/crossings.toml ota_loop_vgnd --corner ss_n40C_1v62_rclow \
-        --at vgnd_level=0.2744 -D netlists=build/work/cross/xschem \
-        --out build/work/cross/vgnd_low -j 1
+        --at vgnd_level=0.2744 -D netlists=NETLISTS -j 1
 
-and the same at ff_125C_1v98_rchigh with ``vgnd_level=0.4469`` into
-``build/work/cross/vgnd_high``.
+and the same at ff_125C_1v98_rchigh with ``vgnd_level=0.4469``, where
+NETLISTS is the folder of netlists of commit ed01d1a.
 
 =================================  ============  ============  =============  =============
 Figure                             rclow 0.35 V  rclow 0.274   rchigh 0.35 V  rchigh 0.447
@@ -171,10 +169,10 @@ therefore one of the design floor and not of a row of the specification.
 
 A smaller Cc would restore the floor. We netlisted a copy of the OTA with Cc
 drawn 29 um square instead of 30 um (about 1.70 pF at tt_027C_1v80 instead of
-1.82 pF) into ``build/work/cross/xschem_cc29`` and ran, on 2026-12-25::
+1.82 pF) into a scratch folder NETLISTS_CC29, outside the tree, and ran, on
+2026-12-25::
 
-    signoff sim long/crossings.toml ota_loop ota_settle \
-        -D netlists=build/work/cross/xschem_cc29 --out build/work/cross/cc29 -j 2
+    signoff sim long/crossings.toml ota_loop ota_settle -D netlists=NETLISTS_CC29 -j 2
 
 =====================================  ===========  ===========
 Figure, over all eight corners         Cc 30 x 30   Cc 29 x 29

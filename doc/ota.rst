@@ -231,7 +231,7 @@ follower2     ff      83.3     67.6   66.3       +16.9        +1.2
 ============  ======  =======  =====  =========  ===========  ============
 
 All margins are in degrees, from ``python3 -m coquill.design ota --corner
-NAME --bench build/work/ota/final_NAME/spec/values.csv`` after the loop runs
+NAME --bench VALUES``, where VALUES is the values.csv of the loop runs
 below (2026-12-25). The relation reads 6.5 to 22 deg above the loop bench,
 most at ff_125C_1v98, where the fold-node poles are lowest. With the poles
 the difference falls to 1.2 to 7.1 deg at tt_027C_1v80 and

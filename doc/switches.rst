@@ -232,9 +232,10 @@ Corner crossings
 ----------------
 
 ``tgate_ron`` and ``nswitch_ron`` were run once at each crossing of the
-operating range by ``make crossings CROSSINGS_NETLISTS=build/work/cross/xschem``
-on 2026-12-25. The target runs ``signoff run long/crossings.toml``, and the
-netlists were written by xschem from the schematics of commit ed01d1a. The
+operating range by ``make crossings`` on 2026-12-25, with
+``CROSSINGS_NETLISTS`` naming a folder of netlists that xschem wrote from the
+schematics of commit ed01d1a. The target runs ``signoff run
+long/crossings.toml``. The
 crossings are ss at 125 C at 1.62 V and at 1.98 V, ff at 125 C and 1.62 V,
 and the two outer sign-off corners with their passives at the other end. Both
 cells hold no resistor or capacitor, so the last two give exactly the figures

@@ -65,15 +65,15 @@ internal node of a cell gets 0.2 fF to ``vss``, and each net between cells
 not a four-terminal transistor with only w and l, or a device whose model the
 kit's combined library does not define. ``conb_1`` keeps its two resistors.
 
-The runs below use scratch decks in ``build/work/seq/`` and its own copy of
+The runs below use scratch decks, not committed, and their own copy of
 ``signoff/coquill.toml``. ``alone`` is the sequencer with 20 fF on each
 output, driven by the wake bench's ``clk``, ``rst_n`` and ``en`` (500 kHz,
 5 ns edges, each through 50 ohm). A checker reads the state bits and outputs
 at the middle of every half period of the 336 us record and compares them
 with the RTL's sequence, in which ``clk_en`` rises at 8 us, ``ready`` at
 168 us, STOP is entered at 218 us and RUN again at 324 us, with ``ready`` at
-328 us. Each row is one ``signoff sim build/work/seq/coquill.toml BENCH
---corner CORNER -j 1``.
+328 us. Each row is one ``signoff sim`` of that copy, ``BENCH --corner
+CORNER -j 1``.
 
 ==========================  =================  =====  ========  ===========  ========  ==========
 Bench, setting              Corner             Wrong  clk_en    ready        Points    CPU s
