@@ -77,8 +77,11 @@ The model, logic and flow rows are not built yet.
 
 ![wake after power-down](doc/wake_tt.png)
 
-The run took 20 min 10 s on 8 cores and 8,096 CPU-s in all. ngspice time of
-each bench, from its run logs:
+The run took 20 min 10 s on 8 cores and 8,096 CPU-s in all, against the
+budget of 30 minutes and 12,000 CPU-s. A later `.ci/run` of commit f1423c3,
+whose loop, kick and OTA loop decks share their sources through
+`benches/frozen.inc`, took 21 min 52 s and 8,478 CPU-s with the same verdicts.
+ngspice time of each bench of the 10d84ce run, from its run logs:
 
 | Bench | Runs | CPU-s in all | Longest run (s) |
 |---|---|---|---|
