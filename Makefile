@@ -6,7 +6,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEM_HOME ?= $(HOME)/.xschem
-CELLS := ota bias clkgen tgate nswitch limiter tieswitch caparray
+CELLS := ota bias clkgen tgate nswitch holdswitch limiter tieswitch caparray
 SIGNOFF_CONFIG := signoff/coquill.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_027C_1v80

@@ -20,6 +20,8 @@ vp2e p2e 0 {vdd*sp2}
 vp2eb p2e_b 0 {vdd*(1-sp2)}
 vhv hv 0 {vdd*shold}
 vhvb hv_b 0 {vdd*(1-shold)}
+vhl hl 0 {vdd*shold}
+vhlb hl_b 0 {vdd*(1-shold)}
 vhm hm 0 {vdd*shold}
 vhmb hm_b 0 {vdd*(1-shold)}
 vfol fol 0 {vdd*sfol}

@@ -6,7 +6,7 @@ Coquill kick bench: ringing of each OTA loop after a small charge kick, switches
 
 * BIQUAD, LOOPS CLOSED
 xbq vdd vdd vdd 0 vin vcm vgnd v1 v1 vout vout a1 a2 ib1 ib2
-+ il1 il2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b biquad
++ il1 il2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b hl hl_b biquad
 xbias vdd 0 ibias ib1 ib2 vgnd on on_b il1 il2 bias
 
 * BENCH-ONLY DC PATHS

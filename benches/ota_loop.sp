@@ -5,6 +5,7 @@ Coquill OTA loop bench: Tian loop gain of the output OTA in the biquad, integrat
 .include ../build/xschem/sub/bias.spice
 .include ../build/xschem/sub/tgate.spice
 .include ../build/xschem/sub/nswitch.spice
+.include ../build/xschem/sub/holdswitch.spice
 .include ../build/xschem/sub/limiter.spice
 .include ../build/xschem/sub/tieswitch.spice
 .include ../build/xschem/sub/caparray.spice
@@ -15,7 +16,7 @@ Coquill OTA loop bench: Tian loop gain of the output OTA in the biquad, integrat
 
 * BIQUAD, LOOP OPENED AT THE OUTPUT OTA
 xbq vdd vdd vdd 0 vin vcm vgnd v1 v1 vout vout_ota a1 a2 ib1 ib2
-+ il1 il2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b biquad
++ il1 il2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b hl hl_b biquad
 xbias vdd 0 ibias ib1 ib2 vgnd on on_b il1 il2 bias
 vprobe vout_ota vout dc 0 ac 0
 iprobe 0 vout_ota dc 0 ac 0

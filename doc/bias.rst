@@ -37,12 +37,17 @@ M11        pfet_01v8     1       0.5     clamp of ``pgate``, drives a gate only
 R1         res_high_po   0.35    69      0.35 V at 5 uA, about 69 kΩ
 C1 to C3   cap_mim_m3_1  18.8    18.8    2.15 pF, 0.15 us with R1
 M12 to 27  nfet_01v8     0.42    5       limiter sinks, eight in series for W/L 1/95
+M28, M29   nfet_01v8     0.42    0.5     clamp each limiter sink to ground when off
 =========  ============  ======  ======  ===========================================
 
 The limiter sinks ``il1`` and ``il2`` copy the unit at the same current
 density, eight 5 um devices in series, which gives about 50 nA each. The
 kit's bin for 0.42 um by 8 to 20 um has a negative Pclm at ss and -40 C, and
 ngspice stops on it, so no device uses that bin. They share the clamp of ``ref`` in power-down.
+When ``ref`` falls, the gates of the stack kicked ``il1`` and ``il2`` 0.39 V
+below ground (ss_n40C_1v62), and the limiter's disabled sink switch then
+conducted from the floating plate pair, so M28 and M29 hold both sinks at
+ground while the bias is off.
 
 The time constant of ``vgnd`` is 0.2 us with the 0.6 pF of OTA input gates
 and switch junctions that the bench adds. Internal wire loads are estimated as

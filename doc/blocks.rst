@@ -106,20 +106,24 @@ p1e, p1e_b out    early phase 1 (OTA-side switches)
 p2, p2_b   out    phase 2
 p2e, p2e_b out    early phase 2
 fol, fol_b out    follower switch gates
-hv, hv_b   out    virtual-ground-plate and weak output-plate hold
-                  switch gates, 1 when connected
+hv, hv_b   out    virtual-ground-plate hold switch gates, 1 when
+                  connected
 hm, hm_b   out    main output-plate hold switch gates, 1 when connected
 tie, tie_b out    tie switch gates
 on, on_b   out    enable of bias and OTAs
+hl, hl_b   out    limiter enable, ``hv`` delayed by a gap on both
+                  edges
 =========  =====  ================================================
 
 Each phase is high only inside its own half of the clock, and a phase and
 the other phase's early phase are never high together. The early phase
 falls before its phase. ``hv`` is ``not hold`` and rises at least 10 ns after
 ``fol`` has fallen, unless ``clear`` is 1. ``hm`` is ``hv and not hold_main``.
+``hl`` follows ``hv`` a gap later on both edges, so the limiter opens after
+the virtual-ground switch and closes after it.
 
 ``tgate``: transmission gate, one unit. Larger switches repeat it in
-parallel and weak ones in series.
+parallel.
 
 =======  =====  ==================================================
 Port     Dir    Function
@@ -133,9 +137,13 @@ vss      in     substrate
 ``nswitch``: NMOS switch for the OTA side, with half-size dummies on both
 terminals. Ports ``a b g g_b vss``.
 
+``holdswitch``: the virtual-ground-plate hold switch, an ``nswitch`` without
+the dummy on terminal ``a``, the plate. Ports ``a b g g_b vss``.
+
 ``limiter``: the current-limited first reconnection of an output plate.
-Ports ``p o il en en_b vdd vss``: the plate, the OTA output, the 50 nA sink
-from ``bias``, the enable and its complement, the supplies.
+Ports ``p o il ib en en_b vdd vss``: the plate, the OTA output, the 50 nA sink
+from ``bias``, the OTA's PMOS bias gate (for the 45 nA source of the NMOS
+path), the enable (``hl``) and its complement, the supplies.
 
 ``tieswitch``: a ``tgate`` with 200 kΩ in series on terminal ``b``. Ports as
 ``tgate``.

@@ -47,7 +47,10 @@ been low for a gap made by the same slow stages as the phase gap, taken from
 the ``fol`` output pin. While ``clear`` is 1 this wait is skipped. ``clear``
 itself is held for two gaps after it falls, which keeps ``hv`` high when
 ``clear`` and ``follow`` fall together. ``hm`` is ``hv`` and not
-``hold_main``.
+``hold_main``. ``hl``, the limiter's enable, is ``hv`` delayed by a gap of
+the same slow stages on both edges, so the limiter opens after the
+virtual-ground hold switch and closes after it. The figures below predate
+``hl``; the block bench does not read it yet.
 
 Sizes
 ~~~~~

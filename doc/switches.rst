@@ -121,7 +121,14 @@ runs gave -0.75 mV at ss and 125 C, -0.99 mV at ff and 125 C at 1.62 V, and
 -0.75 mV at ff with high passives. From the same breakdown, a hold switch
 without the dummy on the plate side would lose about 0.27 mV. Its injection
 on the plate would then be uncancelled, which we estimate at about 0.2 mV on
-2.25 pF. That variant was not built.
+2.25 pF.
+
+That variant is now the hold switch of the biquad, the cell ``holdswitch``,
+because the macro's held-charge rows missed at ff_125C_1v98 with the plate
+pairs no longer drifting (see the note on charge lost at reconnection). The
+hold bench above still runs ``nswitch``; ``holdswitch`` is judged in the whole
+macro by the held-charge rows. The other switches on the virtual grounds keep
+both dummies, since no charge is held on their terminals.
 
 Current-limited reconnection
 ----------------------------
@@ -139,21 +146,48 @@ the plate.
 
 MREP is a diode from the plate ``p`` to the gate line ``g``, which a 50 nA sink
 in ``bias`` pulls down through MSINK while the path is enabled. MLIM, twice
-MREP, then passes at most about 100 nA from the plate to the OTA output,
-whatever the plate voltage. Once the output has caught up, MLIM leaves
-saturation and the loop closes through it. Both devices are lvt with their
-well on the plate, so that they still conduct for plates near ``vgnd`` at
-ss_n40C_1v62. While the path is disabled MRES ties ``g`` to the plate, so
-MLIM starts off, and the series tgate on the OTA side keeps the plate's own
-nodes at the plate voltage through power-down.
+MREP, then passes at most about 100 nA from the plate to the OTA output.
+Once the output has caught up, MLIM leaves saturation and the loop closes
+through it. Both devices are lvt with their well on the plate. Their length
+is 1 um: the charge that their gates take from the plate when the path opens
+and closes moves the floating plate pair, and at L = 4 um it moved the pair
+by about 0.1 V at each power-down.
+
+The PMOS path needs the plate a Vsg above its gate line, and the sink needs
+some headroom under it, so below about 0.6 V at ss_n40C_1v62 the replica
+runs out of room and MLIM passes only a few nA from the plate. Plates sit
+that low whenever the held output is near ``vgnd``. The NMOS path covers them:
+MREPN is a diode from the gate line ``gn`` down to the OTA side ``x``, fed
+with about 45 nA by MSRC, a copy of the OTA's own bias diode, and MLN, twice MREPN,
+passes at most about 100 nA from the plate towards the OTA output whenever
+that output is low. Each path conducts freely in the other direction, as the
+PMOS path alone did.
+
+The path is enabled by ``hl``, which ``clkgen`` makes from ``hv`` a gap
+later on both edges: at power-down the virtual-ground plate is isolated
+before the limiter's gates move, so the charge they take from the output
+plate moves the floating pair together and not the held charge. While the
+path is disabled, MRES and MRESN tie ``g`` to the plate at any plate
+voltage, MRN ties ``gn`` to ``x``, MSINK and MSW stop the two replica
+currents, and the series tgate MN, MP on the OTA side keeps the plate's own
+nodes at the plate voltage through power-down. With MRES alone, a plate
+below the lvt threshold left ``g`` floating, and the sink's node, kicked
+0.39 V below ground when the bias turned off, drained the plate pair through
+MREP (see the note on charge lost at reconnection).
 
 ======  ===============  ======  ======  ========================================
 Device  Model            W (um)  L (um)  Reason
 ======  ===============  ======  ======  ========================================
-MLIM    pfet_01v8_lvt    0.84    4       twice MREP, limit of about 100 nA
-MREP    pfet_01v8_lvt    0.42    4       replica diode, one Vsg below the plate
-MRES    pfet_01v8_lvt    0.42    0.5     ties g to the plate while disabled
-MSINK   nfet_01v8        0.42    0.5     passes the bias sink only when enabled
+MLIM    pfet_01v8_lvt    0.84    1       twice MREP, limit of about 100 nA
+MREP    pfet_01v8_lvt    0.42    1       replica diode, one Vsg below the plate
+MRES    pfet_01v8_lvt    0.42    0.5     ties g to a plate above Vth when disabled
+MRESN   nfet_01v8        0.42    0.5     ties g to a plate below vdd - Vth
+MSINK   nfet_01v8        0.42    2       passes the bias sink only when enabled
+MLN     nfet_01v8_lvt    0.84    1       twice MREPN, limit towards a low output
+MREPN   nfet_01v8_lvt    0.42    1       replica diode, one Vgs above the OTA side
+MSRC    pfet_01v8        0.42    4       about 45 nA, 1/114 of the OTA bias diode
+MSW     pfet_01v8        0.42    0.5     passes the source only when enabled
+MRN     nfet_01v8        0.42    0.5     ties gn to x when disabled
 MN, MP  as ``tgate``                     series switch on the OTA side
 ======  ===============  ======  ======  ========================================
 

@@ -25,7 +25,7 @@ build/xschem/lvs/ota.spice: xschem/ota.sch xschem/xschemrc
 	@if grep -n 'IS MISSING' $@; then echo "$@: a symbol is missing" >&2; rm -f $@; exit 1; fi
 
 # The OTA's loop bench takes the blocks around it as plain subcircuits
-OTA_NEIGHBOURS := bias tgate nswitch limiter tieswitch caparray
+OTA_NEIGHBOURS := bias tgate nswitch holdswitch limiter tieswitch caparray
 ota-loop-blocks: $(OTA_NEIGHBOURS:%=build/xschem/sub/%.spice)
 
 build/xschem/sub/%.spice: xschem/%.sch xschem/xschemrc

@@ -125,7 +125,7 @@ def pins():
     names = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "clk"), ("ipin", "clk_en"), ("ipin", "follow"),
              ("ipin", "hold"), ("ipin", "hold_main"), ("ipin", "clear"), ("ipin", "ties"), ("ipin", "bias_en")]
     outs = ["p1", "p1_b", "p1e", "p1e_b", "p2", "p2_b", "p2e", "p2e_b", "fol", "fol_b", "hv", "hv_b",
-            "hm", "hm_b", "tie", "tie_b", "on", "on_b"]
+            "hm", "hm_b", "tie", "tie_b", "on", "on_b", "hl", "hl_b"]
     names += [("opin", o) for o in outs]
     for i, (kind, name) in enumerate(names):
         lines.append(f"C {{devices/{kind}.sym}} -800 {i * 40} 0 0 {{name=p{i + 1} lab={name}}}")
@@ -190,11 +190,17 @@ inv("hv_int", "hv_int_b", PRE_N, PRE_P, "stronger, so the complement keeps up")
 nor2("hv_int_b", "hold_main", "hm_int")
 inv("hm_int", "hm_int_b", PRE_N, PRE_P, "stronger, so the complement keeps up")
 
+place.row(4050, "LIMITER AFTER THE VIRTUAL-GROUND SWITCH")
+delay("hv_int", "hl_int", "hl_gap", length=4, why="the limiter opens a gap after the virtual-ground switch, so the charge that its gates take from the plate moves the floating pair together, and closes a gap after it")
+inv("hl_int", "hl_int_b", PRE_N, PRE_P, "stronger, so the complement keeps up")
+
 place.row(4500, "HOLD DRIVERS")
 driver("hv_int_b", "hv")
 driver("hv_int", "hv_b")
 driver("hm_int_b", "hm")
 driver("hm_int", "hm_b")
+driver("hl_int_b", "hl")
+driver("hl_int", "hl_b")
 
 place.row(5200, "WIRE ESTIMATES")
 for net, value in (("clk_buf", "5f"), ("latch_set", "3f"), ("p1_int_b", "3f"), ("p2_int_b", "3f"),

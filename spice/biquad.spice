@@ -4,7 +4,7 @@
 
 .subckt biquad vdd_ota1 vdd_ota2 vdd_sw vss vin vcm vgnd v1 v1_ota vout vout_ota
 + a1 a2 ib1 ib2 il1 il2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b
-+ hv hv_b hm hm_b tie tie_b
++ hv hv_b hm hm_b tie tie_b hl hl_b
 
 * AMPLIFIERS
 xota1 vdd_ota1 vss vgnd a1 v1_ota ib1 on on_b ota
@@ -15,11 +15,15 @@ xcap ca_t ca_b cb_t cb_b c1_t c1_b c2_t c2_b c3_t c3_b c4_t c4_b caparray
 
 * FIRST INTEGRATOR HOLD SWITCHES
 * At RELEASE the output plate is joined to the OTA output through the limiter,
-* which draws at most about 150 nA from the plate while the OTA slews to it,
-* so the virtual ground dips by less than 0.25 V and its charge stays put. The
-* main tgates close at RUN entry and open a period before hv at power-down.
-xhv1 ca_t a1 hv hv_b vss nswitch
-xlim1 ca_b v1 il1 hv hv_b vdd_sw vss limiter
+* which passes about 100 nA either way while the OTA slews to it, so the
+* virtual ground dips by less than 0.25 V and its charge stays put. The main
+* tgates close at RUN entry and open a period before hv at power-down. The
+* limiter (hl) follows the virtual-ground switch (hv) by a gap on both edges,
+* so the charge its gates take from the plate moves the floating pair only.
+* The hold switch has no dummy on the plate, whose junction leaks the held
+* charge in power-down.
+xhv1 ca_t a1 hv hv_b vss holdswitch
+xlim1 ca_b v1 il1 ib1 hl hl_b vdd_sw vss limiter
 xhm1_1 v1 ca_b hm hm_b vdd_sw vss tgate
 xhm1_2 v1 ca_b hm hm_b vdd_sw vss tgate
 xhm1_3 v1 ca_b hm hm_b vdd_sw vss tgate
@@ -30,8 +34,8 @@ xhm1_7 v1 ca_b hm hm_b vdd_sw vss tgate
 xhm1_8 v1 ca_b hm hm_b vdd_sw vss tgate
 
 * SECOND INTEGRATOR HOLD SWITCHES
-xhv2 cb_t a2 hv hv_b vss nswitch
-xlim2 cb_b vout il2 hv hv_b vdd_sw vss limiter
+xhv2 cb_t a2 hv hv_b vss holdswitch
+xlim2 cb_b vout il2 ib2 hl hl_b vdd_sw vss limiter
 xhm2_1 vout cb_b hm hm_b vdd_sw vss tgate
 xhm2_2 vout cb_b hm hm_b vdd_sw vss tgate
 xhm2_3 vout cb_b hm hm_b vdd_sw vss tgate

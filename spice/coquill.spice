@@ -14,10 +14,10 @@ vsup_clk vdd vdd_clk 0
 
 * BLOCKS
 xbq vdd_ota1 vdd_ota2 vdd_sw vss vin vcm vgnd v1 v1 vout vout a1 a2 ib1 ib2
-+ il1 il2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b biquad
++ il1 il2 on on_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b hl hl_b biquad
 xbias vdd_bias vss ibias ib1 ib2 vgnd on on_b il1 il2 bias
 xclk vdd_clk vss clk clk_en follow hold hold_main clear ties bias_on
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b on on_b clkgen
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b on on_b hl hl_b clkgen
 
 * WIRE LOADS
 cwire_ib1 ib1 vss 20f

@@ -199,3 +199,15 @@ C {devices/lab_pin.sym} 2020 820 0 1 {name=l263 lab=vss}
 T {limiter sink, 50 nA: eight 0.42/5 in series
 make W/L 1/95, the unit's density. L 5 keeps
 to a bin whose ss model is valid at -40 C} 2050 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -300 0 0 {name=M28 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -330 0 1 {name=l400 lab=il1}
+C {devices/lab_pin.sym} 2380 -300 0 0 {name=l401 lab=en_b}
+C {devices/lab_pin.sym} 2420 -270 0 1 {name=l402 lab=vss}
+C {devices/lab_pin.sym} 2420 -300 0 1 {name=l403 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -300 0 0 {name=M29 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -330 0 1 {name=l404 lab=il2}
+C {devices/lab_pin.sym} 2780 -300 0 0 {name=l405 lab=en_b}
+C {devices/lab_pin.sym} 2820 -270 0 1 {name=l406 lab=vss}
+C {devices/lab_pin.sym} 2820 -300 0 1 {name=l407 lab=vss}
+T {clamp each limiter sink to ground while off: the
+falling gates of the stack would kick it 0.39 V below} 2400 -420 0 0 0.2 0.2 {}

@@ -29,7 +29,7 @@ rbias_en bias_en_source bias_en 1k
 
 * BLOCK
 x1 vdd_clkgen 0 clk clk_en follow hold hold_main clear ties bias_en
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b on on_b clkgen
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b on on_b hl hl_b clkgen
 
 * LOADS
 * Each output carries the gates of the switches that it drives and 200 fF of wire.

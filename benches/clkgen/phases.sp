@@ -18,7 +18,7 @@ vhigh high 0 {vdd}
 
 * BLOCK
 x1 vdd_clkgen 0 clk clk_en low low low low low high
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b on on_b clkgen
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b fol fol_b hv hv_b hm hm_b tie tie_b on on_b hl hl_b clkgen
 
 * LOADS
 * Each output carries the gates of the switches that it drives and 200 fF of wire.

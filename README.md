@@ -23,8 +23,8 @@ their charge, so only the two OTAs have to recover.
 | `ota` | `xschem/ota.sch`, `layout/ota.tcl` | three-stage OTA, Cc with Rc (res_high_po), feedforward gmf, power-down clamps; drawn by a Magic script |
 | `bias` | `xschem/bias.sch` | switched 10 uA input, OTA bias lines, `vgnd` from a poly divider with MIM decoupling |
 | `clkgen` | `xschem/clkgen.sch` | non-overlapping phases, break-before-make follow, hold and tie drivers |
-| `tgate`, `nswitch` | `xschem/` | signal-side transmission gate and OTA-side NMOS switch |
-| `limiter` | `xschem/limiter.sch` | current-limited first reconnection of a held output plate |
+| `tgate`, `nswitch`, `holdswitch` | `xschem/` | signal-side transmission gate, OTA-side NMOS switch, and the virtual-ground hold switch without a dummy on the plate |
+| `limiter` | `xschem/limiter.sch` | current-limited first reconnection of a held output plate, a PMOS and an NMOS path |
 | `tieswitch` | `xschem/tieswitch.sch` | power-down tie, a transmission gate with 200 kΩ |
 | `caparray` | `xschem/caparray.sch` | every capacitor as unit cap_mim_m3_1 instances |
 | `biquad`, `coquill_core`, `coquill` | `spice/` | compositions, one supply branch for each block |
