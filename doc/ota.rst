@@ -48,8 +48,12 @@ pulls ``o1`` down only through the diode KD2, so ``o1`` falls to about a
 threshold and not to ground. A full swing of ``o1`` kicked the lightly loaded
 output of the first OTA 0.52 V below ground through Cc at ss_n40C_1v62 and
 ff_125C_1v98, once the ties no longer held the outputs while the OTAs went
-off, and at ff the macro then lost tens of millivolts of held charge. MF
-and MS2 stay in weak inversion at the diode's leakage current.
+off, and at ff the macro then lost tens of millivolts of held charge. From
+there ``o1`` falls only as fast as the diode's current discharges Cc, and
+MF carries that current times its ratio to the diode from the output. KD2 is
+2.1 um wide, a quarter of MF: at 0.42 um (MF 21 times the diode) ``o1`` was
+still 0.54 V after 89 us at ss_n40C_1v62 and MF pulled the output 22 mV from
+its tie (see the note on the output pulled from its tie in power-down).
 ``vbc`` and ``xpc`` follow through RB1 and RB2. KP5 and KP6 pull the mirror's
 cascode nodes ``pc1`` and ``pc2`` to ``vdd``. KP7 lifts ``tail`` and the
 pair's well to ``vdd``, so the pair's gate capacitance kicks ``inp`` and
@@ -107,6 +111,7 @@ RC        1.41 x 16.7  1       4.13 kOhm, gmf Rc at least 1.1 at every corner
 RB1       0.35 x 42    1       43 kOhm, fold nodes near 0.2 V
 RB2       0.35 x 139   1       139 kOhm, 0.28 V across MP1 and MP2
 K*        0.42/0.5     1       clamps, small with L 0.5 for low leakage
+KD2       2.1/0.5      1       diode under the o1 clamp, a quarter of MF
 ========  ===========  ======  ===================================================
 
 Every internal net carries a 3 fF ``Cwire_*`` capacitor, which is about 30 um

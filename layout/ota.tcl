@@ -11,7 +11,8 @@ load ota
 # net of the odd strips, gate net. Strips count from the left, so with two
 # fingers the odd strip is the shared middle one. A resistor entry gives its
 # segments in place of fingers and its top and bottom nets in place of the
-# strips, and has no gate.
+# strips, and has no gate. The count of segments must be odd, so that the
+# chain ends at the bottom.
 set rows {
     {pfet vdd {
         {MPB   pfet 3.0  0.5  2 vdd ib   ib}
@@ -62,7 +63,7 @@ set rows {
         {MS3   nfet 1.1  0.5  2 vss g3   o2}
         {KN1   nfet 0.42 0.5  1 vss vbn  en_b}
         {KN2   nfet 0.42 0.5  1 vss k2   en_b}
-        {KD2   nfet 0.42 0.5  1 k2  o1   o1}
+        {KD2   nfet 2.1  0.5  1 k2  o1   o1}
         {KN3   nfet 0.42 0.5  1 vss o2   en_b}
         {KN4   nfet 0.42 0.5  1 tail f1  en_b}
         {KN5   nfet 0.42 0.5  1 tail f2  en_b}

@@ -235,14 +235,15 @@ C {devices/lab_pin.sym} 1980 600 0 0 {name=l125 lab=en_b}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l127 lab=vss}
 T {as KP1, in series with KD2} 1940 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=KD2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=KD2 L=0.5 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 820 0 1 {name=l300 lab=o1}
 C {devices/lab_pin.sym} 1980 850 0 0 {name=l301 lab=o1}
 C {devices/lab_pin.sym} 2020 880 0 1 {name=l302 lab=k2}
 C {devices/lab_pin.sym} 2020 850 0 1 {name=l303 lab=vss}
 T {diode under the o1 clamp: o1 falls only to
 about Vt, so Cc kicks out by a quarter volt, not
-0.6 V, and MF and MS2 stay in weak inversion} 1940 900 0 0 0.15 0.15 {}
+0.6 V; a quarter of MF, so MF carries only four
+times its decay current from out in power-down} 1940 900 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=KN3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l128 lab=o2}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l129 lab=en_b}
