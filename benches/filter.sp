@@ -16,6 +16,8 @@ bout_s out_s 0 v={(v(vout)-v(vcm))*sin(2*pi*10k*time)}
 bout_c out_c 0 v={(v(vout)-v(vcm))*cos(2*pi*10k*time)}
 
 .control
+* One thread a run: ngspice here is built with OpenMP, two threads by default.
+set num_threads=1
 save vdd vin vout vcm vsup#branch xdut.xcore.v1 in_s in_c out_s out_c
 * The start-up transient decays with the filter's own 22 us time constant and
 * rings near 10 kHz, so the window of two signal periods opens at 150 us.

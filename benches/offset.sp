@@ -22,6 +22,8 @@ vdcctl dcctl 0 pwl(0 1 1n 1 2n 0)
 bdiff vdiff 0 v={v(vout)-v(vcm)}
 
 .control
+* One thread a run: ngspice here is built with OpenMP, two threads by default.
+set num_threads=1
 save vdiff
 tran 200n 100u
 rusage all

@@ -14,8 +14,11 @@
 * CLOCK
 * The kit's flip-flops are upset by steps longer than their latch time across
 * a clock edge, so the clock of the whole macro is a piecewise-linear 5 ns ramp
-* whose points, written by scripts/make_clock.py, are breakpoints.
-.include clock.inc
+* whose points, written by scripts/make_clock.py, are breakpoints. It is
+* written out period by period (benches/seq/unroll_clock.py, 210 us), because
+* a repeating source sets no breakpoint at some edges after 60 us, and a run
+* at ss_n40C_1v62 then opened the hold switches at STOP, 4 us early.
+.include ../build/seq/sequence_clock.inc
 
 * SETTLED START
 * Instead of simulating the 200 us that the filter takes to settle after
@@ -48,6 +51,11 @@ ren en_s en 50
 xdut vdd 0 vin vout vcm ibias bias_on clk en rst_n ready coquill
 
 .control
+* One thread a run. ngspice here is built with OpenMP, two threads by
+* default, and two two-thread runs of this deck at tt_027C_1v80 that differed
+* only in the nodes saved ended with the held voltage of CA 194 mV and 0.3 mV
+* from its value before power-down (input below mid-supply).
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd vcm vout en clk ready vsup#branch vcm_src#branch xdut.clk_en xdut.xcore.fol xdut.xcore.hv

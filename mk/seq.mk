@@ -29,7 +29,8 @@ build/seq/coquill_seq.spice: build/seq/coquill_seq.v scripts/seq_spice.py coquil
 		--models $(SEQ_DEVICE_MODELS) --liberty $(SEQ_LIBERTY) --ports "$(SEQ_PORTS)" -o $@
 
 # SEQUENCER BENCH CLOCK
-# The whole-macro clock, written out over the 210 us of benches/seq/sequence.sp
+# The whole-macro clock, written out over the 210 us of benches/seq/sequence.sp,
+# which the wake benches (187 us) share
 build/seq/sequence_clock.inc: benches/clock.inc benches/seq/unroll_clock.py
 	@mkdir -p build/seq
 	$(PYTHON) benches/seq/unroll_clock.py $< --until-us 210 --output $@

@@ -169,7 +169,13 @@ crossed those edges. A 4-bit counter of the same cells on the gated clock
 counted 16 times wrong at tt and twice at ff with the repeating source, and
 never with the same points written out period by period
 (``benches/seq/unroll_clock.py``). The sequencer bench now uses the
-written-out clock. The whole-macro wake benches still use the repeating
-source over 187 us; their rows on the state register (wake_run_held) and
-the follow-to-reconnect gap held at every corner, but the same loss may
-strike there, and the written-out clock is the remedy to try first.
+written-out clock.
+
+The whole-macro wake benches kept the repeating source until the same loss
+struck there. In a ``signoff sim`` of ``wake_below`` on 2026-12-25 (the
+development tree with the NMOS path of ``limiter``, before the limiter got
+its own enable) at ss_n40C_1v62, ``hv`` fell 2 ns after ``clk_en`` at STOP
+(62.0 us), four periods early, and the held voltage of CA moved 64 mV; the
+same deck with more nodes saved moved it 820 mV, so the outcome hung on the
+steps the simulator happened to take. The wake benches now include the
+written-out clock of the sequencer bench (210 us, ``build/seq/sequence_clock.inc``).
