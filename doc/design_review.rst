@@ -208,10 +208,16 @@ on the revised plan.
        plus the replica's 50 nA, with its series switch on the OTA side.
        The main tgates open one period before it at power-down (STOP_MAIN),
        because opened together they moved the held voltage of CB by 8 mV.
-       See the note on charge lost at reconnection.
-     - Rows reconnect_headroom, held_error_integrator1 and 2 and
-       release_follow, for both input signs at every corner, and the wake
-       rows.
+       Later runs found the plate pairs drifting to ground in power-down and
+       the PMOS path dead below 0.6 V: the limiter's sinks are clamped and
+       its gate line tied at any plate voltage while off, an NMOS path limits
+       the current towards a low output, the limiter has its own enable a
+       gap after the hold switch, and the hold switch (``holdswitch``) has no
+       dummy on the plate. See the note on charge lost at reconnection.
+     - Rows reconnect_headroom, held_error_integrator1 and 2,
+       release_follow and pd_plate_margin, for both input signs at every
+       corner, and the wake rows. release_follow stays missed after three
+       recorded attempts (pending, with its figures).
    * - W2
      - The ties close while the OTAs are still biased, and ``vcm`` fell from
        0.99 V to 0.78 V for 2 us.
@@ -220,9 +226,11 @@ on the revised plan.
        and each tie (leaf ``tieswitch``) has 200 kOhm on its ``vcm`` side.
        The stage-1 clamp pulls ``o1`` down through a diode (KD2), so Cc no
        longer kicks the first OTA's output below ground when the OTAs go off
-       (it reached -0.52 V at ss and ff with a plain clamp).
+       (it reached -0.52 V at ss and ff with a plain clamp). The diode is a
+       quarter of MF, so that MF does not pull the output 22 mV from its tie
+       in power-down.
      - Rows vcm_pin_peak (after a reset in RUN, through power-down and the
-       wake) and pd_entry_low, every corner.
+       wake), pd_entry_low and pd_tie_error, every corner.
    * - W3
      - With Cc on ``o2`` the loop bench read 192 deg and 70 dB while a
        kicked run oscillated.
@@ -338,8 +346,12 @@ on the revised plan.
      - serious
      - The limiter's current is set by a saturated device, not a resistor.
        Once the output has caught up, the loop closes through it and the
-       main tgates close at RUN entry.
-     - Row release_follow, both input signs, every corner.
+       main tgates close at RUN entry. Its resistance near zero drop is
+       still about 0.2 MOhm (n Vt over 0.2 uA at best), so the second
+       integrator's RELEASE loop rings at about 1 MHz and the output is
+       13 to 46 mV from its plate at RUN entry in the development copy.
+     - Row release_follow, both input signs, every corner: missed, pending
+       after three recorded attempts (note on charge lost at reconnection).
    * - P2
      - The CPU budget of the revised plan did not close.
      - serious

@@ -42,36 +42,89 @@ from the first one after RUN entry was then within 2.7 mV of the held value
 at ff_125C_1v98 and within 1.1 mV at tt_027C_1v80 and ss_n40C_1v62, for both
 input signs.
 
-Open: the floating plates drift towards ground
-----------------------------------------------
+Third cause: the plate pairs drift down in power-down
+-----------------------------------------------------
 
-In power-down both plates of an integrating capacitor float, and leakage
-moves the pair together. That is harmless for the held charge only while the
-virtual-ground plate stays clear of the rails, because below ground its off
-NMOS switch starts to conduct. The first whole runs with the limiter ended
-power-down with ``cb_t`` at -0.035 V at tt_027C_1v80 and 0.020 V at
-ff_125C_1v98 (wake bench, input above mid-supply). In the development copy at
-ff_125C_1v98 ``ca_t`` fell from 0.20 V to 0.00 V in 40 us of power-down.
+In power-down both plates of an integrating capacitor float, and anything
+that moves the pair together is harmless to the held charge only while the
+virtual-ground plate stays clear of the rails. The whole runs of commit
+10d84ce ended power-down with ``ca_t`` at -0.024 V (tt_027C_1v80) and the
+RELEASE loop then had to lift the pair through the limiter's weak direction.
+A development copy of the core with the sequencer's outputs from PWL sources
+on the RTL's timing (89 us of power-down, not committed) reproduced those
+runs within a few millivolts at every corner and showed three mechanisms,
+largest first:
 
-Tying the outputs to ``vdd`` instead of ``vcm`` in power-down kept both plates
-high (``ca_t`` at 1.72 V and ``cb_t`` at 0.91 V at the end), but the wake at
-ff_125C_1v98 with the input above mid-supply then ended 62 mV off, the macro
-drew 7.0 uA in power-down, and the development copy showed a 7.6 mV error
-from the first clock phases on, so the ties went back to ``vcm``. The row
-pd_plate_margin holds the plates 0.1 V clear of both rails and stays open.
+- When the bias turned off, the falling gates of the limiter's 50 nA sink
+  stack kicked ``il1`` and ``il2`` 0.39 V below ground (ss_n40C_1v62). The
+  disabled sink switch MSINK then conducted from ``g``, and the replica diode
+  MREP drained the plate pair into it for the whole of power-down (``ca_t``
+  from 0.29 V to 0.05 V at ss_n40C_1v62, -40 C, where no junction leaks).
+- MRES, a PMOS, cannot tie ``g`` to a plate below its threshold, so for held
+  outputs near ``vgnd`` the gate line floated.
+- Taking the limiter off drew the charge of its gates (L = 4 um) from the
+  plate while the hold switch was still opening, so each power-down started
+  with the pair about 0.1 V lower.
 
-Open: the output has not followed its plate at the end of RELEASE
-------------------------------------------------------------------
+Fixes: M28 and M29 in ``bias`` clamp both sinks to ground while the bias is
+off; MRESN, an NMOS beside MRES, ties ``g`` to the plate at any plate
+voltage; MLIM and MREP are 1 um long; and ``clkgen`` drives the limiter from
+its own enable ``hl``, a gap after the virtual-ground switch on both edges,
+so that the charge its gates move reaches the floating pair only after the
+virtual-ground plate is isolated. The plates now end power-down 0.17 to
+0.34 V above ground in the development copy at the three corners.
 
-In the ``signoff run`` of commit 10d84ce every wake row was met (6.6 to
-7.3 us), but at the end of the single RELEASE period an output was still up
-to 486 mV from its plate (ss_n40C_1v62, input above mid-supply) and 392 mV
-(tt_027C_1v80, below), so the main tgates closed on that gap and ``a1``
-touched -0.043 V. In the development copy at ss_n40C_1v62 the first OTA's
-output ran to ground during RELEASE while its plate, drifted to 0.15 V in
-power-down, needed charge from the OTA: below about 0.6 V the limiter's
-replica cannot put its gate a Vsg under the plate, and the path is weak in
-that direction. A limiter twice as wide (MLIM 1.68 um) left ``a1`` at
--0.042 V in the same copy, so the width is not the lever. Still to try:
-keeping the plate pairs from drifting in power-down, and a second RELEASE
-period.
+Fourth cause: the limiter cannot pass current from a low plate
+--------------------------------------------------------------
+
+Below about 0.6 V at ss_n40C_1v62 the PMOS replica runs out of headroom, ``g``
+sits at ground, and MLIM passes only a few nA from the plate. With the input
+above mid-supply at ss the first OTA's held output is 0.07 V above ``vgnd``,
+so its plate sits near 0.4 V. The RELEASE loop lifted the pair through the
+limiter's free direction, overshot, and then could not bring it down: the
+OTA output ran to ground and the main tgates closed on a 0.48 V gap, with
+``a1`` at -0.041 V. A limiter twice as wide (MLIM 1.68 um) had left ``a1`` at
+-0.042 V in the same copy, so the width was not the lever. The fix is a
+second, NMOS path in ``limiter`` (MLN with the replica MREPN and a 45 nA
+source copied from the OTA's bias), which limits the current from the plate
+towards a low OTA output. In the development copy ``a1`` then stayed above
+0.19 V at ss_n40C_1v62.
+
+Fifth cause: the hold switch's dummy on the plate
+-------------------------------------------------
+
+With the pair no longer drifting, the held-charge error at ff_125C_1v98 still
+read 1.1 mV (development copy), a third of it the junction leakage of the
+virtual-ground plate in power-down and most of the rest taken at RELEASE.
+The hold switch now has its own cell, ``holdswitch``, without the dummy on
+the plate side, which had two of the plate's three diffusions. In the
+development copy the held-charge errors then read 0.02 to 0.79 mV at the three
+corners with both input signs.
+
+Still open: the output has not followed its plate at the end of RELEASE
+-----------------------------------------------------------------------
+
+The row release_follow (5 mV) reads the gap between each output and its plate
+just before the main tgates close. It stays missed. Part of the gap is steady:
+the PMOS replica draws its 50 nA from the plate, and the limiter's resistance
+near zero drop is at least n Vt over its current, about 0.2 MOhm, which puts
+about 10 mV between output and plate. The rest is the RELEASE loop of the
+second integrator ringing at about 1 MHz: the same 0.2 MOhm with the plate and
+virtual-ground capacitance puts a pole inside the loop. A device that limits
+the current to the 0.15 to 0.2 uA that the virtual-ground dip allows cannot
+have a lower resistance near zero drop, because in weak inversion the product
+of the two is n Vt at best. The gap does no harm that the other rows see: the
+main tgates close on it while the loop holds the virtual ground, and the held
+charge and wake rows are met. Attempts, each in the development copy with
+figures at the three corners:
+
+================================================  ==================================
+Attempt                                           release_follow, worst (mV)
+================================================  ==================================
+(1) MLIM twice as wide (1.68 um), PMOS path only  not read; ``a1`` -0.042 V at ss as before
+(2) No drift in power-down, NMOS path (above)     46 at tt, 28 at ss, 13 at ff
+(3) Both paths twice as strong (about 200 nA)     23 at ff, 16 at tt, 10.5 at ss
+================================================  ==================================
+
+Attempt 3 also brought the lowest virtual ground during RELEASE to 0.107 V at
+ff_125C_1v98 (limit 0.1 V), so it was not kept.
