@@ -38,9 +38,10 @@ the capacitors isolated while the OTAs start as followers at ``vgnd``
 (WAKE), reconnects each output plate to its OTA through a current limiter
 for one period (RELEASE), closes the main switches at the entry of RUN and
 raises ``ready`` two periods later. When ``en`` falls the clocks stop after
-a complete phase 1, the main switches open, a period later the limiters and
-the virtual-ground switches isolate the capacitors, and two periods after
-that the bias turns off. The ties to ``vcm`` (200 kΩ each) close once the
+a complete phase 1, the main switches open, a period later the
+virtual-ground switches and, a few tens of nanoseconds after them, the
+limiters isolate the capacitors, and two periods after that the bias turns
+off. The ties to ``vcm`` (200 kΩ each) close once the
 OTAs are off.
 
 Characteristics
