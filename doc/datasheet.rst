@@ -55,11 +55,11 @@ table of the README. The design targets at tt_027C_1v80 are a gain of
 .. image:: wake_tt.png
 
 The plot (``scripts/plot_wake.py`` on the wake records of the ``signoff run``
-that ``.ci/run`` made of commit 10d84ce on 2026-12-25, with the extracted
+that ``.ci/run`` made of commit ea43b9e on 2026-12-25, with the extracted
 OTA) shows the error at each ADC sampling instant after ``en`` rises, for
-both input signs at the three corners. Every case is inside 5 mV from the
-first reading after RUN entry on, and the interpolated wake-up times are 6.6
-to 7.3 us.
+both input signs at the three corners. Every case is inside 4 mV from the
+first reading after RUN entry on (3.9 mV at most, at ff_125C_1v98), and the
+interpolated wake-up times are 4.9 to 7.1 us.
 
 Simulation time
 ---------------

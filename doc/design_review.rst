@@ -349,7 +349,8 @@ on the revised plan.
        main tgates close at RUN entry. Its resistance near zero drop is
        still about 0.2 MOhm (n Vt over 0.2 uA at best), so the second
        integrator's RELEASE loop rings at about 1 MHz and the output is
-       13 to 46 mV from its plate at RUN entry in the development copy.
+       13 to 46 mV from its plate at RUN entry in the development copy, and
+       up to 121 mV (ss_n40C_1v62) in the CI run of ea43b9e.
      - Row release_follow, both input signs, every corner: missed, pending
        after three recorded attempts (note on charge lost at reconnection).
    * - P2

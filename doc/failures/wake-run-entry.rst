@@ -128,3 +128,13 @@ Attempt                                           release_follow, worst (mV)
 
 Attempt 3 also brought the lowest virtual ground during RELEASE to 0.107 V at
 ff_125C_1v98 (limit 0.1 V), so it was not kept.
+
+In the ``signoff run`` that ``.ci/run`` made of commit ea43b9e, with the
+sequencer on transistors and the extracted OTA, every reconnection and
+power-down row but release_follow was met at the three corners with both
+input signs: the lowest virtual ground 0.147 V, the held voltages moved by
+0.69 mV at most, the plates ended power-down 0.19 V or more clear of the
+rails, and the tied nodes sat within 1.5 mV of ``vcm``. release_follow read
+120.7 mV at ss_n40C_1v62 (above mid-supply, the second integrator) and
+37.3 mV at tt_027C_1v80 (below). Each attempt has its record in
+``doc/attempts/``.

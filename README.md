@@ -37,7 +37,7 @@ failure met so far has a short note in `doc/failures/`.
 ## Results
 
 All figures below come from the `signoff run` of each configuration that
-`.ci/run` made of commit 10d84ce on 2026-12-25: `signoff/coquill.toml`
+`.ci/run` made of commit ea43b9e on 2026-12-25: `signoff/coquill.toml`
 ended SIGNOFF OPEN and `signoff/ota.toml` SIGNOFF PASS. The OTA is the
 extraction of its Magic layout (capacitance only) in every bench, and every
 other block is its schematic with junction areas and wire-load estimates.
@@ -49,47 +49,53 @@ met.
 | Figure | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_125C_1v98 |
 |---|---|---|---|---|
 | gain at 10 kHz (dB) | -3.5 to -2.5 | -2.96 | -2.98 | -2.94 |
-| active supply current (uA) | 300 at tt | 149.3 | 136.8 | 159.4 |
+| active supply current (uA) | 300 at tt | 149.3 | 136.9 | 159.4 |
 | peak of v1 / vout for 0.2 V in (mV) | v1 at most vout | 133 / 147 | 130 / 146 | 138 / 148 |
-| phase margin, integrators 1 / 2 (deg) | 50 | 81.2 / 74.0 | 81.3 / 77.7 | 76.8 / 68.7 |
-| gain margin, integrators 1 / 2 (dB) | 8 | 26.8 / 19.7 | 24.9 / 18.1 | 25.8 / 17.8 |
+| phase margin, integrators 1 / 2 (deg) | 50 | 81.1 / 74.0 | 81.3 / 77.7 | 76.8 / 68.6 |
+| gain margin, integrators 1 / 2 (dB) | 8 | 26.9 / 19.7 | 25.3 / 18.4 | 25.8 / 17.8 |
 | phase margin, followers 1 / 2 (deg) | 50 | 80.3 / 71.7 | 83.9 / 75.4 | 74.8 / 65.1 |
-| gain margin, followers 1 / 2 (dB) | 8 | 26.2 / 16.3 | 25.5 / 16.4 | 24.8 / 14.7 |
-| drawn OTA alone, phase / gain margin (deg / dB) | 50 / 8 | 74.0 / 19.7 | 77.7 / 18.1 | 68.7 / 17.8 |
-| ringing left after 1 us, worst loop state | 0.1 | 3.0e-4 | 6.3e-4 | 3.5e-3 |
+| gain margin, followers 1 / 2 (dB) | 8 | 26.3 / 16.3 | 25.7 / 16.4 | 24.9 / 14.7 |
+| drawn OTA alone, phase / gain margin (deg / dB) | 50 / 8 | 74.0 / 19.7 | 77.7 / 18.4 | 68.6 / 17.8 |
+| ringing left after 1 us, worst loop state | 0.1 | 2.9e-4 | 5.8e-4 | 3.3e-3 |
 | power-down current (uA) | 2 at ff | 0.054 | 0.043 | 0.214 |
-| wake-up time, input vcm + 0.5 V (us) | 20 | 6.56 | 7.32 | 6.79 |
-| wake-up time, input vcm - 0.5 V (us) | 20 | 7.14 | 6.76 | 7.33 |
-| peak current of the vcm pin, reset, power-down, wake (uA) | 10 | 7.2 | 6.6 | 7.5 |
-| output offset sigma, 30 samples (mV) | 5 at tt | 2.78 | | |
+| wake-up time, input vcm + 0.5 V (us) | 20 | 7.14 | 7.00 | 7.05 |
+| wake-up time, input vcm - 0.5 V (us) | 20 | 4.86 | 5.09 | 5.97 |
+| peak current of the vcm pin, reset, power-down, wake (uA) | 10 | 7.3 | 6.8 | 6.9 |
+| lowest virtual ground through RELEASE and RUN entry (V) | 0.1 | 0.176 | 0.194 | 0.147 |
+| held voltage moved across power-down, worst integrator (mV) | 1 | 0.154 | 0.105 | 0.693 |
+| output to plate at the end of RELEASE (mV) | 5 | 56.9 | 120.7 | 15.6 |
+| tied node from vcm, end of power-down (mV) | 10 | 1.27 | 1.47 | 1.38 |
+| output offset sigma, 30 samples (mV) | 5 at tt | 2.59 | | |
 
-Every locked row on transistors is met at every corner it names, and the
-wake-up meets the 8 us design target at every corner with both input signs.
-Still missed are project rows of the reconnection and of power-down: at the
-end of the single RELEASE period an output can still be 0.49 V from its
-plate (ss, above mid-supply), so a virtual ground touches ground when the
-main switches close, and the held voltage moves by up to 1.5 mV across
-power-down at ff_125C_1v98 (1 mV aimed). The power-down current at
-ff_125C_1v98 is 0.174 uA in the sequencer and 0.038 uA in `clkgen`. The
-planted faults are caught: Cc joined to the stage-2 output by row
-pm_integrator2, and two crossed drains of the pair by LVS of the drawn OTA.
-The model, logic and flow rows are not built yet.
+The last five rows before the offset are the project's own rows on the
+reconnection and on power-down, worst input sign. Every locked row on
+transistors is met at every corner it names, and the wake-up meets the 8 us
+design target at every corner with both input signs. One project row is
+missed: at the end of the single RELEASE period an output is still up to
+121 mV from its plate (ss, above mid-supply), because the limiter that keeps
+the virtual ground 0.15 V clear of ground has about 0.2 MOhm near zero drop
+and the second integrator's RELEASE loop rings. It is listed out of reach
+with three recorded attempts (`doc/attempts/`); the main switches close on
+that gap while the loop holds the virtual ground, and the held charge moves
+by at most 0.69 mV. The power-down current at ff_125C_1v98 is 0.173 uA in
+the sequencer and 0.038 uA in `clkgen`. The planted faults are caught: Cc
+joined to the stage-2 output by row pm_integrator2, and two crossed drains
+of the pair by LVS of the drawn OTA. The model, logic and flow rows are not
+built yet.
 
 ![wake after power-down](doc/wake_tt.png)
 
-The run took 20 min 10 s on 8 cores and 8,096 CPU-s in all, against the
-budget of 30 minutes and 12,000 CPU-s. A later `.ci/run` of commit f1423c3,
-whose loop, kick and OTA loop decks share their sources through
-`benches/frozen.inc`, took 21 min 52 s and 8,478 CPU-s with the same verdicts.
-ngspice time of each bench of the 10d84ce run, from its run logs:
+The run took 19 min 56 s on 8 cores and 8,065 CPU-s in all, against the budget
+of 30 minutes and 12,000 CPU-s. Every ngspice run uses one thread. ngspice
+time of each bench, from its run logs (with one thread, about its CPU time):
 
-| Bench | Runs | CPU-s in all | Longest run (s) |
+| Bench | Runs | Seconds in all | Longest run (s) |
 |---|---|---|---|
-| wake | 3 | 2,207 | 781 |
-| wake_below | 3 | 2,042 | 702 |
-| offset | 30 | 1,672 | 74 |
-| sequence | 3 | 1,253 | 443 |
-| filter | 3 | 528 | 189 |
+| wake | 3 | 2,186 | 768 |
+| wake_below | 3 | 2,067 | 701 |
+| offset | 30 | 1,722 | 69 |
+| sequence | 3 | 1,252 | 455 |
+| filter | 3 | 500 | 188 |
 | loop, kick, ota_loop | 3 each | not printed by the decks | |
 
 ## Commands
