@@ -189,6 +189,38 @@ because the OTA schematic is being changed for other reasons. With it, the
 kicked transient and the loop rows of the biquad must be run again, and the
 inner Miller loop checked with Ro2 raised (OTA, Limits and open points).
 
+Run after the reconnection changes
+---------------------------------
+
+After the changes to ``bias`` (sink clamps), ``clkgen`` (the limiter's
+enable ``hl``) and the OTA (KD2 2.1 um wide), ``make crossings`` was run
+again on 2026-12-25 on the tree of commit 70afea3, with the netlists that
+``make`` writes into ``build/xschem``. The verdict is the same, SIGNOFF FAIL
+with 19 of 21 rows met and the same two misses:
+
+==============================  ==============  ===============  ====================  ======
+Row                             Bound           Worst crossing   Where                 Result
+==============================  ==============  ===============  ====================  ======
+vgnd_window                     0.30 to 0.42 V  0.274, 0.447 V   passive crossings     miss
+vgnd_settle                     max 2 us        1.74 us          ff_125C_1v98_rchigh   met
+bias_pd_current                 max 100 nA      0.36 nA          ff_125C_1v98          met
+tgate_ron                       max 200 kΩ      46.7 kΩ          ss_n40C_1v62          met
+nswitch_ron                     max 200 kΩ      4.8 kΩ           ss_125C_1v62          met
+phase_gap                       min 0 ns        17.9 ns          ff_125C_1v98          met
+early_lead                      min 0 ns        9.0 ns           ff_125C_1v98          met
+follow_gap                      min 10 ns       18.9 ns          ff_125C_1v98          met
+clkgen_pd_current               max 0.2 uA      0.040 uA         ff_125C_1v98          met
+four phase margin rows          min 50 deg      64.8 deg         ff_125C_1v62          met
+four gain margin rows           min 8 dB        15.9 dB          ss_n40C_1v62_rclow    met
+gbw                             min 4 MHz       3.84 MHz         ss_125C_1v62          miss
+settle_integrator2              max 1 us        0.30 us          ss_125C_1v62          met
+==============================  ==============  ===============  ====================  ======
+
+The lowest margins moved from 65.0 deg and 16.7 dB to 64.8 deg and 15.9 dB
+(both the 10 pF follower), still above the aim of 60 deg and 10 dB. The
+limiter, the hold switch and the tie switch have no block bench and were not
+run at the crossings; they are judged in the whole macro only.
+
 Not run
 -------
 
