@@ -87,8 +87,8 @@ built yet.
 
 The run took 19 min 56 s on 8 cores and 8,065 CPU-s in all, against the budget
 of 30 minutes and 12,000 CPU-s. A later `.ci/run` of commit 70afea3, which
-changed only these records, took 16 min 59 s and 6,881 CPU-s with the same
-verdicts and figures. Every ngspice run uses one thread. ngspice
+changed only these records, took 16 min 59 s and 6,881 CPU-s and ended with
+the same verdicts. Every ngspice run uses one thread. ngspice
 time of each bench, from its run logs (with one thread, about its CPU time):
 
 | Bench | Runs | Seconds in all | Longest run (s) |
