@@ -1,5 +1,5 @@
 CROSSINGS_CONFIG := long/crossings.toml
-CROSSINGS_OUT ?= build/work/cross/run
+CROSSINGS_OUT ?= build/crossings
 CROSSINGS_NETLISTS ?= build/xschem
 
 .PHONY: crossings

@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l40 lab=p}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l41 lab=gn}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l42 lab=x}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l43 lab=vss}
-T {limit towards the OTA, twice MREPN: 100 nA
+T {limit towards the OTA, twice MREPN: about 90 nA
 from the plate when the OTA output is low, where
 the plate is below the Vsg that MREP needs} 40 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MREPN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 380 1200 0 0 {name=l45 lab=gn}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l46 lab=x}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l47 lab=vss}
 T {replica diode, holds gn one
-Vgs at 50 nA above the OTA side} 440 1130 0 0 0.2 0.2 {}
+Vgs at 45 nA above the OTA side} 440 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MSRC L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l49 lab=ib}
