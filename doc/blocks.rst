@@ -181,7 +181,12 @@ STOP_TIES  1        0       1     1          0      1     0       next edge, to 
 CLEAR runs only on the first wake after reset. ``ready`` rises N_READY = 2
 cycles after RUN is entered from RELEASE, and N_CLEAR_READY = 80 cycles after
 it is entered from CLEAR, because the output then starts from ``vgnd`` and
-needs about 100 us to settle within 5 mV.
+needs about 100 us to settle within 5 mV. A kit latch (``settled``), reset
+by ``rst_n`` and set when ``ready`` first rises, remembers that the filter
+has settled once. Until it is set, RUN entry from RELEASE also waits
+N_CLEAR_READY cycles, because a power-down during CLEAR or during the long
+wait holds integrators that never settled. The logic bench found this case
+(note on ``ready`` after a cut-short CLEAR).
 
 ``follow`` and ``hold`` fall on the same clock edge, into RELEASE. The
 sequencer keeps them apart only in state, and ``clkgen`` keeps them apart in

@@ -37,7 +37,9 @@ entered, once the output has settled from ``vgnd``. Every later wake holds
 the capacitors isolated while the OTAs start as followers at ``vgnd``
 (WAKE), reconnects each output plate to its OTA through a current limiter
 for one period (RELEASE), closes the main switches at the entry of RUN and
-raises ``ready`` two periods later. When ``en`` falls the clocks stop after
+raises ``ready`` two periods later. If ``en`` fell before ``ready`` had
+risen once after CLEAR, ``ready`` waits the 80 periods again on the next
+wake, because the held state never settled. When ``en`` falls the clocks stop after
 a complete phase 1, the main switches open, a period later the
 virtual-ground switches and, a few tens of nanoseconds after them, the
 limiters isolate the capacitors, and two periods after that the bias turns

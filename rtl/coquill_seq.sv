@@ -58,6 +58,7 @@ module coquill_seq #(
   count_t count, count_next;
   logic ready_next;
   logic cleared, cleared_next;   // CLEAR has run since reset
+  logic settled;                 // ready has risen since reset
   logic awake;
   logic sync_stage, synced;
   logic free_clk, gated_clk;
@@ -114,6 +115,18 @@ module coquill_seq #(
     .GCLK(gated_clk)
   );
 
+  // SETTLED LATCH
+  // A wake whose CLEAR wait was cut short holds integrators that never
+  // settled, so ready waits the CLEAR count until it has risen once. The kit
+  // latch is the smallest cell that keeps the bit, and its gate is the ready
+  // flip-flop, so it sees no glitch.
+  sky130_fd_sc_hd__dlrtp_1 settled_latch (
+    .D(1'b1),
+    .GATE(ready),
+    .RESET_B(rst_n),
+    .Q(settled)
+  );
+
   // NEXT STATE
   always_comb begin
     state_next = state;
@@ -144,7 +157,7 @@ module coquill_seq #(
 
       RELEASE: begin
         state_next = RUN;
-        count_next = READY_LOAD;
+        count_next = settled ? READY_LOAD : CLEAR_READY_LOAD;
       end
 
       RUN:

@@ -195,14 +195,15 @@ module coquill_seq_tb;
   // Events from RUN to OFF, en falling at fall. The synchroniser carries en
   // only from the edge that leaves OFF, so the earliest STOP is two edges
   // later. With restart set, en is high again at the end of STOP, so bias_en
-  // stays up.
-  task automatic expect_finish(time start, time run, time fall, bit first, bit restart,
+  // stays up. Until ready has risen once since reset, it waits the CLEAR count
+  // on every wake.
+  task automatic expect_finish(time start, time run, time fall, bit settled, bit restart,
                                output time off_entry);
     time seen_low, stop, ready_at;
     seen_low = rise_after(fall, 2);
     if (seen_low < start + 2 * PERIOD) seen_low = start + 2 * PERIOD;
     stop = (seen_low > run + PERIOD) ? seen_low : run + PERIOD;
-    ready_at = run + (first ? N_CLEAR_READY : N_READY) * PERIOD;
+    ready_at = run + (settled ? N_READY : N_CLEAR_READY) * PERIOD;
     if (ready_at < stop) begin
       expect_change(READY, 1'b1, ready_at);
       expect_change(READY, 1'b0, stop);
@@ -217,10 +218,11 @@ module coquill_seq_tb;
   endtask
 
   // One whole wake from idle OFF, with en high from rise to fall.
-  task automatic wake_cycle(string scenario, time rise, time fall, bit first);
+  task automatic wake_cycle(string scenario, time rise, time fall, bit first,
+                            bit settled = 1'b1);
     time start, run, off_entry;
     expect_start(rise, first, 1'b0, start, run);
-    expect_finish(start, run, fall, first, 1'b0, off_entry);
+    expect_finish(start, run, fall, settled, 1'b0, off_entry);
     wait_until(rise);
     en = 1'b1;
     wait_until(fall);
@@ -251,7 +253,7 @@ module coquill_seq_tb;
     // first wake goes through CLEAR
     base = rise_after($time, 1);
     rise = base + PERIOD / 4;
-    wake_cycle("first wake", rise, rise + (N_WAKE + N_CLEAR_READY + 6) * PERIOD, 1'b1);
+    wake_cycle("first wake", rise, rise + (N_WAKE + N_CLEAR_READY + 6) * PERIOD, 1'b1, 1'b0);
 
     // clock gated in OFF
     base = rise_after($time, 1);
@@ -302,11 +304,11 @@ module coquill_seq_tb;
       rise = base + PERIOD / 4;
       fall = rise + (N_WAKE + N_READY + 4) * PERIOD;
       expect_start(rise, 1'b0, 1'b0, start, run);
-      expect_finish(start, run, fall, 1'b0, 1'b1, off_entry);
+      expect_finish(start, run, fall, 1'b1, 1'b1, off_entry);
       restart_at = off_entry - (late ? 3 * PERIOD / 4 : 11 * PERIOD / 4);
       expect_start(off_entry, 1'b0, 1'b1, start, run);
       fall = run + (N_READY + 3) * PERIOD + PERIOD / 4;
-      expect_finish(start, run, fall, 1'b0, 1'b0, off_entry);
+      expect_finish(start, run, fall, 1'b1, 1'b0, off_entry);
       wait_until(rise);
       en = 1'b1;
       wait_until(rise + (N_WAKE + N_READY + 4) * PERIOD);
@@ -325,7 +327,7 @@ module coquill_seq_tb;
     rise = base + PERIOD / 4;
     fall = rise + (N_WAKE + N_READY + 4) * PERIOD;
     expect_start(rise, 1'b0, 1'b0, start, run);
-    expect_finish(start, run, fall, 1'b0, 1'b0, off_entry);
+    expect_finish(start, run, fall, 1'b1, 1'b0, off_entry);
     wait_until(rise);
     en = 1'b1;
     wait_until(fall);
@@ -352,7 +354,7 @@ module coquill_seq_tb;
     release_at = reset_at + 2 * PERIOD + PERIOD / 10;
     expect_start(release_at, 1'b1, 1'b0, start, run);
     fall = start + PERIOD / 5;
-    expect_finish(start, run, fall, 1'b1, 1'b0, off_entry);
+    expect_finish(start, run, fall, 1'b0, 1'b0, off_entry);
     wait_until(rise);
     en = 1'b1;
     wait_until(reset_at);
@@ -367,6 +369,48 @@ module coquill_seq_tb;
     wait_until(off_entry + 4 * PERIOD);
     check("reset in RUN, en falling in CLEAR");
     check_idle("reset in RUN, en falling in CLEAR");
+
+    // ready waits the CLEAR count until it has risen once
+    base = rise_after($time, 1);
+    rise = base + PERIOD / 4;
+    wake_cycle("wake after CLEAR cut short", rise,
+               rise + (N_WAKE + N_CLEAR_READY + 6) * PERIOD, 1'b0, 1'b0);
+
+    base = rise_after($time, 1);
+    rise = base + PERIOD / 4;
+    wake_cycle("wake after the CLEAR wait", rise, rise + (N_WAKE + N_READY + 6) * PERIOD, 1'b0);
+
+    base = rise_after($time, 1);
+    wait_until(base + PERIOD / 3);
+    rst_n = 1'b0;
+    #(2 * PERIOD);
+    rst_n = 1'b1;
+    wait_until(base + 10 * PERIOD);
+    check("reset in OFF, en low");
+    check_idle("reset in OFF, en low");
+
+    base = rise_after($time, 1);
+    rise = base + PERIOD / 4;
+    start = rise_after(rise, 2);
+    run = start + N_WAKE * PERIOD;
+    wake_cycle("en falling in RUN after CLEAR, before ready", rise,
+               run + (N_READY - 1) * PERIOD + PERIOD / 5, 1'b1, 1'b0);
+
+    base = rise_after($time, 1);
+    rise = base + PERIOD / 4;
+    start = rise_after(rise, 2);
+    run = start + (N_WAKE + 1) * PERIOD;
+    wake_cycle("en falling in RUN after the ready delay, CLEAR wait cut short", rise,
+               run + (N_READY - 1) * PERIOD + PERIOD / 5, 1'b0, 1'b0);
+
+    base = rise_after($time, 1);
+    rise = base + PERIOD / 4;
+    wake_cycle("wake after the CLEAR wait cut twice", rise,
+               rise + (N_WAKE + N_CLEAR_READY + 6) * PERIOD, 1'b0, 1'b0);
+
+    base = rise_after($time, 1);
+    rise = base + PERIOD / 4;
+    wake_cycle("wake once settled", rise, rise + (N_WAKE + N_READY + 6) * PERIOD, 1'b0);
 
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "coquill_seq_tb: %0d failures", failures);
