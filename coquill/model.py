@@ -482,8 +482,8 @@ def compile_model(directory):
     return binary
 
 
-def run_model(directory, binary, params_path, record, *arguments):
-    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params_path}",
+def run_model(directory, binary, params_path, record, *arguments, vdd=1.8):
+    result = subprocess.run(["vvp", "-n", str(binary), f"+model_params={params_path}", f"+vdd={vdd}",
                              f"+record={record}", *arguments], cwd=directory, capture_output=True, text=True)
     (directory / f"{Path(record).stem}.vvp.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout or "fatal" in result.stderr.lower():
@@ -501,14 +501,14 @@ def read_readings(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def sine_figures(directory, binary, params_path, freq_hz, amplitude, cycles, settle_us, name):
+def sine_figures(directory, binary, params_path, freq_hz, amplitude, cycles, settle_us, name, vdd=1.8):
     record = run_model(directory, binary, params_path, f"{name}.txt", f"+sine_hz={freq_hz}",
-                       f"+amplitude={amplitude}", f"+cycles={cycles}", f"+settle_us={settle_us}")
+                       f"+amplitude={amplitude}", f"+cycles={cycles}", f"+settle_us={settle_us}", vdd=vdd)
     return read_readings(record)
 
 
-def model_wake(directory, binary, params_path, offset, name):
-    record = run_model(directory, binary, params_path, f"{name}.dat", "+wake", f"+offset={offset}")
+def model_wake(directory, binary, params_path, offset, name, vdd=1.8):
+    record = run_model(directory, binary, params_path, f"{name}.dat", "+wake", f"+offset={offset}", vdd=vdd)
     time, vectors = wake.read_wrdata(record, {"vout": "v(vout)", "en": "v(en)", "clk": "v(clk)"})
     return wake.measure(time, vectors["vout"], vectors["en"], vectors["clk"])
 
@@ -531,9 +531,9 @@ def model_bench(directory, header, netlist, vdd):
     write_params(params_path, params, tables)
     binary = compile_model(directory)
 
-    time, vin, vout = sine_figures(directory, binary, params_path, 10e3, 0.2, 10, 300.0, "gain_10k")
+    time, vin, vout = sine_figures(directory, binary, params_path, 10e3, 0.2, 10, 300.0, "gain_10k", vdd)
     gain = spectrum.gain_db(time, vin, vout, 10e3)
-    _, _, vout = sine_figures(directory, binary, params_path, 1e3, 0.5, 2, 300.0, "thd_1k")
+    _, _, vout = sine_figures(directory, binary, params_path, 1e3, 0.5, 2, 300.0, "thd_1k", vdd)
     thd = spectrum.thd_dbc(vout, 2)
     print(f"gain_10k_db = {gain:.4f}")
     print(f"thd_dbc = {thd:.2f}")
@@ -544,7 +544,7 @@ def agreement_bench(directory, header, netlist, vdd):
     params_path = directory / "model_params.txt"
     write_params(params_path, params, tables)
     binary = compile_model(directory)
-    model = model_wake(directory, binary, params_path, 0.5, "wake_model")
+    model = model_wake(directory, binary, params_path, 0.5, "wake_model", vdd)
 
     # The transistor wake: the wake bench's deck, rerun at the same corner
     deck = (f"Coquill wake, transistor part of the agreement bench\n.include {header}\n.include {netlist}\n"

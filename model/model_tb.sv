@@ -5,9 +5,8 @@
 module model_tb;
 
   localparam real PERIOD_NS = 2000.0;
-  localparam real VDD = 1.8;
-
-  real vcm = VDD / 2;
+  real vdd = 1.8;  // the corner's supply (+vdd)
+  real vcm = 0.9;
   real vin;
   real vout;
   logic clk = 1'b0;
@@ -53,9 +52,9 @@ module model_tb;
   logic last_en, last_clk;
   always @(vout or en or clk)
     if (wake_run && fd != 0) begin
-      $fdisplay(fd, "%.6e %.9e %.3f %.3f", $realtime * 1e-9, last_vout, last_en ? VDD : 0.0,
-                last_clk ? VDD : 0.0);
-      $fdisplay(fd, "%.6e %.9e %.3f %.3f", $realtime * 1e-9, vout, en ? VDD : 0.0, clk ? VDD : 0.0);
+      $fdisplay(fd, "%.6e %.9e %.3f %.3f", $realtime * 1e-9, last_vout, last_en ? vdd : 0.0,
+                last_clk ? vdd : 0.0);
+      $fdisplay(fd, "%.6e %.9e %.3f %.3f", $realtime * 1e-9, vout, en ? vdd : 0.0, clk ? vdd : 0.0);
       last_vout = vout;
       last_en = en;
       last_clk = clk;
@@ -88,6 +87,8 @@ module model_tb;
     fd = $fopen(record, "w");
     if (fd == 0) $fatal(1, "model_tb: cannot write %s", record);
     wake_run = $test$plusargs("wake");
+    void'($value$plusargs("vdd=%f", vdd));
+    vcm = vdd / 2;
     void'($value$plusargs("offset=%f", offset));
     void'($value$plusargs("sine_hz=%f", sine_hz));
     void'($value$plusargs("amplitude=%f", amplitude));
