@@ -458,8 +458,9 @@ def characterise(directory, header, netlist, vdd):
     return params, tables
 
 
-def write_params(path, params, tables):
-    lines = [f"{name} {value:.9e}" for name, value in params.items()]
+def write_params(path, params, tables, comment=None):
+    lines = [f"# {comment}"] if comment else []
+    lines += [f"{name} {value:.9e}" for name, value in params.items()]
     for name in ("transfer", "ron"):
         lines += [f"{name} {index} {x:.9e} {y:.9e}" for index, (x, y) in enumerate(tables[name])]
     for name in ("limiter_plate", "limiter_drop", "limiter_current"):

@@ -9,7 +9,7 @@ SIGNOFF_RUN ?= build/signoff
 WAKE_WORST ?= tt_027C_1v80
 datasheet:
 	@test -n "$(MADE_BY)" || { echo "MADE_BY must name the run" >&2; exit 1; }
-	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_RUN)/coquill --made-by "$(MADE_BY)" --output doc/results.rst
+	$(PYTHON) scripts/datasheet_table.py $(SIGNOFF_RUN)/coquill --made-by "$(MADE_BY)" --output doc/results.rst --targets doc/targets.rst --flow doc/flow_area.rst
 	$(PYTHON) scripts/plot_wake.py --trace --title "Wake at $(WAKE_WORST), input vcm + 0.5 V: $(MADE_BY)" --output doc/wake.png \
 		"transistors=$(SIGNOFF_RUN)/coquill/spec/agreement/$(WAKE_WORST)/wake_transistor.dat" \
 		"model=$(SIGNOFF_RUN)/coquill/spec/agreement/$(WAKE_WORST)/wake_model.dat"

@@ -17,11 +17,16 @@ module coquill_model (
 );
 
   localparam real STEP_NS = 10.0;  // time step of the continuous parts outside the phases
+  // A phase is cut short by the non-overlap gap and the early phase's lead:
+  // clkgen's shortest phase is 960 ns at ss_n40C_1v62 (clock generator note).
+  localparam real PHASE_GAP = 40e-9;
+  localparam int SCALARS = 33;     // scalar parameters, each given once in the file
   localparam int TABLE = 256;
 
   // PARAMETERS
-  // Typical-corner figures of the design. The model bench replaces each of them
-  // with the figure of a block simulation at its own corner (+model_params).
+  // Every one is read from the file named by +model_params, which the model
+  // bench writes from its block simulations at its corner. The values here
+  // are the typical design's, for reading only.
   real ca = 2.25e-12, cb = 2.25e-12;          // integrating capacitors (F)
   real c1 = 150e-15, c2 = 150e-15;            // input and feedback of the first integrator
   real c3 = 600e-15, c4 = 450e-15;            // coupling and damping of the second
@@ -32,8 +37,6 @@ module coquill_model (
   real tau1 = 30e-9, tau2 = 60e-9;            // small-signal settling in each integrating phase (s)
   real tau_follow1 = 20e-9, tau_follow2 = 40e-9;  // as followers in WAKE
   real omega1 = 50e6, omega2 = 25e6;          // unity-gain frequency in each load (rad/s)
-  real phase_gap = 40e-9;                     // non-overlap and early-phase lead (s)
-  real q_inject1 = 0.0, q_inject2 = 0.0;      // charge into each virtual ground at a phase end (C)
   real vgnd_on = 0.35, vgnd_off = 0.0;        // vgnd with the bias on, and where it falls to off
   real tau_vgnd = 0.2e-6, tau_vgnd_off = 5e-6;
   real t_bias = 0.3e-6;                       // bias_en to biased OTAs (s)
@@ -135,18 +138,27 @@ module coquill_model (
   initial begin
     string path;
     reg [8*24-1:0] name;  // parameter names as packed text, which $fscanf fills reliably
-    int fd, index, count;
+    reg [8*256-1:0] rest;
+    int fd, index, count, character, scalars;
     real value;
-    transfer_out[0] = 0.0; transfer_in[0] = 0.0;
-    transfer_out[1] = 1.8; transfer_in[1] = 0.0;
-    ron_level[0] = 0.0; ron_value[0] = 5e3;
-    ron_level[1] = 1.8; ron_value[1] = 5e3;
-    if ($value$plusargs("model_params=%s", path)) begin
-      fd = $fopen(path, "r");
-      if (fd == 0) $fatal(1, "coquill_model: cannot open %s", path);
-      transfer_points = 0;
-      ron_points = 0;
+    if (!$value$plusargs("model_params=%s", path))
+      $fatal(1, "coquill_model: no +model_params=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "coquill_model: cannot open %s", path);
+    transfer_points = 0;
+    ron_points = 0;
+    scalars = 0;
+    begin
       while (!$feof(fd)) begin
+        // A line that starts with # is a comment.
+        character = $fgetc(fd);
+        while (character == " " || character == "\n" || character == "\t") character = $fgetc(fd);
+        if (character == -1) break;
+        if (character == "#") begin
+          count = $fgets(rest, fd);
+          continue;
+        end
+        count = $ungetc(character, fd);
         count = $fscanf(fd, "%s", name);
         if (count != 1) break;
         if (name == "limiter_plate" || name == "limiter_drop" || name == "limiter_current") begin
@@ -180,6 +192,7 @@ module coquill_model (
           end
         end else begin
           if ($fscanf(fd, "%f", value) != 1) $fatal(1, "coquill_model: %s: %0s has no value", path, name);
+          scalars++;
           case (name)
             "ca": ca = value;
             "cb": cb = value;
@@ -201,9 +214,6 @@ module coquill_model (
             "tau_follow2": tau_follow2 = value;
             "omega1": omega1 = value;
             "omega2": omega2 = value;
-            "phase_gap": phase_gap = value;
-            "q_inject1": q_inject1 = value;
-            "q_inject2": q_inject2 = value;
             "vgnd_on": vgnd_on = value;
             "vgnd_off": vgnd_off = value;
             "tau_vgnd": tau_vgnd = value;
@@ -226,6 +236,8 @@ module coquill_model (
       if (ron_points < 2) $fatal(1, "coquill_model: %s: the switch resistance needs two points", path);
       if (limiter_plates < 2 || limiter_drops < 2)
         $fatal(1, "coquill_model: %s: the limiter table needs two plate levels and two drops", path);
+      if (scalars != SCALARS)
+        $fatal(1, "coquill_model: %s: %0d scalar parameters where %0d are needed", path, scalars, SCALARS);
     end
     v1 = vcm;
     vo = vcm;
@@ -262,17 +274,17 @@ module coquill_model (
   // First integrator, phase 1: C1 from vin and C2 from the sampled output
   // join its virtual ground.
   //   CA q1' = CA q1 + C1 (a1' - vin - vg + vcm) + C2 (a1' - vcm - vg + vout_sampled)
-  //            + Cpar1 (a1' - a1) + q_inject1,   v1' = a1' + q1',   a1' = vg - vid(v1')
+  //            + Cpar1 (a1' - a1),   v1' = a1' + q1',   a1' = vg - vid(v1')
   task automatic end_phase1();
     real q_new, v_new, a_new, v_end, share, available;
     a_new = vg;
     repeat (4) begin
       q_new = q1 + (c1 * (a_new - vin - vg + vcm) + c2 * (a_new - vcm - vg + vout_sampled)
-                    + cpar1 * (a_new - a1) + q_inject1) / ca;
+                    + cpar1 * (a_new - a1)) / ca;
       v_new = a_new + q_new;
       a_new = vg - ota_input(v_new);
     end
-    available = half_period - phase_gap - ron(vin) * c1;
+    available = half_period - PHASE_GAP - ron(vin) * c1;
     v_end = settle(v1, v_new, slew_up1, slew_down1, tau1, available);
     share = (v_new == v1) ? 1.0 : (v_end - v1) / (v_new - v1);
     q1 = q1 + share * (q_new - q1);
@@ -282,17 +294,17 @@ module coquill_model (
 
   // Second integrator, phase 2: C3 from v1 and the damping C4 from the output.
   //   (CB + C4) vo' = CB (q2 + a2') + C3 (a2' - v1 - vg + vcm) + C4 (a2' - vg + vcm)
-  //                   + Cpar2 (a2' - a2) + q_inject2,   q2' = vo' - a2'
+  //                   + Cpar2 (a2' - a2),   q2' = vo' - a2'
   task automatic end_phase2();
     real q_new, v_new, a_new, v_end, share, available;
     a_new = vg;
     repeat (4) begin
       v_new = (cb * (q2 + a_new) + c3 * (a_new - v1 - vg + vcm) + c4 * (a_new - vg + vcm)
-               + cpar2 * (a_new - a2) + q_inject2) / (cb + c4);
+               + cpar2 * (a_new - a2)) / (cb + c4);
       q_new = v_new - a_new;
       a_new = vg - ota_input(v_new);
     end
-    available = half_period - phase_gap - ron(v1) * c3;
+    available = half_period - PHASE_GAP - ron(v1) * c3;
     v_end = settle(vo, v_new, slew_up2, slew_down2, tau2, available);
     share = (v_new == vo) ? 1.0 : (v_end - vo) / (v_new - vo);
     q2 = q2 + share * (q_new - q2);

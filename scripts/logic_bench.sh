@@ -39,9 +39,16 @@ figure() {
 }
 
 # SEQUENCER AND MODEL
+# The model runs with the typical corner's parameters that make model-typical
+# wrote from the model bench's block simulations.
+params=model/typical.params
+if [ ! -s "$params" ]; then
+  echo "$params is missing" >&2
+  exit 1
+fi
 compile logic -DUNIT_DELAY= -s coquill_logic_tb \
   rtl/tb/coquill_logic_tb.sv rtl/coquill_seq.sv model/coquill_model.sv
-if ! vvp -n "$work/logic.vvp" > "$work/logic.log" 2>&1; then
+if ! vvp -n "$work/logic.vvp" "+model_params=$params" > "$work/logic.log" 2>&1; then
   echo "logic bench did not finish, see $work/logic.log" >&2
   tail -n 20 "$work/logic.log" >&2
   exit 1

@@ -85,7 +85,7 @@ def test_model_wakes_above_and_below_mid_supply(binary, tmp_path):
 
 
 @needs_icarus
-@pytest.mark.parametrize("case", ["no_value.params", "unknown.params", "missing.params"])
+@pytest.mark.parametrize("case", ["no_value.params", "unknown.params", "missing_scalar.params", "missing.params"])
 def test_model_fails_on_a_bad_parameter_file(binary, tmp_path, case):
     with pytest.raises(ModelError):
         model.sine_figures(tmp_path, binary, CASES / case, 10e3, 0.2, 1, 10.0, "bad")
