@@ -89,6 +89,12 @@ set wr_vecnames
 """
 
 # The chip's 10 uA reference and the bias block, on from the start
+def own_bias(name):
+    """A bias block and its 10 uA reference for one OTA, as each OTA has its own line in the biquad."""
+    return (f"iref_{name} vdd ibias_{name} 10u\n"
+            f"xbias_{name} vdd 0 ibias_{name} ib1_{name} ib2_{name} vgnd_{name} on on_b il1_{name} il2_{name} bias")
+
+
 BIAS_ON = """vsup vdd 0 {vdd}
 von on 0 {vdd}
 vonb on_b 0 0
@@ -153,9 +159,7 @@ def ota_speed(directory, header, netlist, vdd, loads):
     lines = [preamble("OTA unity-gain frequency and input capacitance", header, netlist),
              "vsup vdd 0 {vdd}\nvon on 0 {vdd}\nvonb on_b 0 0"]
     for name, load in loads.items():
-        # Each OTA has its own bias line, as in the biquad.
-        lines.append(f"""iref_{name} vdd ibias_{name} 10u
-xbias_{name} vdd 0 ibias_{name} ib1_{name} ib2_{name} vgnd_{name} on on_b il1_{name} il2_{name} bias
+        lines.append(f"""{own_bias(name)}
 xota_{name} vdd 0 vgnd_{name} inm_{name} out_{name} ib1_{name} on on_b ota
 cload_{name} out_{name} 0 {load}
 bservo_{name} fb_{name} 0 v = v(vgnd_{name}) + (v(out_{name}) - {vdd / 2})
@@ -189,8 +193,7 @@ def ota_slew(directory, header, netlist, vdd, loads):
     """Slew rate up and down between vcm -/+ 0.35 V, in each load."""
     lines = [preamble("OTA slew rate", header, netlist), "vsup vdd 0 {vdd}\nvon on 0 {vdd}\nvonb on_b 0 0"]
     for name, load in loads.items():
-        lines.append(f"""iref_{name} vdd ibias_{name} 10u
-xbias_{name} vdd 0 ibias_{name} ib1_{name} ib2_{name} vgnd_{name} on on_b il1_{name} il2_{name} bias
+        lines.append(f"""{own_bias(name)}
 xslew_{name} vdd 0 vgnd_{name} sm_{name} sout_{name} ib1_{name} on on_b ota
 cslew_{name} sout_{name} 0 {load}
 cf_{name} sout_{name} sm_{name} 2.25p

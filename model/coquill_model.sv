@@ -276,7 +276,7 @@ module coquill_model (
   //   CA q1' = CA q1 + C1 (a1' - vin - vg + vcm) + C2 (a1' - vcm - vg + vout_sampled)
   //            + Cpar1 (a1' - a1),   v1' = a1' + q1',   a1' = vg - vid(v1')
   task automatic end_phase1();
-    real q_new, v_new, a_new, v_end, share, available;
+    real q_new, v_new, a_new;
     a_new = vg;
     repeat (4) begin
       q_new = q1 + (c1 * (a_new - vin - vg + vcm) + c2 * (a_new - vcm - vg + vout_sampled)
@@ -284,19 +284,15 @@ module coquill_model (
       v_new = a_new + q_new;
       a_new = vg - ota_input(v_new);
     end
-    available = half_period - PHASE_GAP - ron(vin) * c1;
-    v_end = settle(v1, v_new, slew_up1, slew_down1, tau1, available);
-    share = (v_new == v1) ? 1.0 : (v_end - v1) / (v_new - v1);
-    q1 = q1 + share * (q_new - q1);
-    v1 = at_rest(q1);
-    a1 = v1 - q1;
+    keep_reached_share(v1, a1, q1, v_new, q_new, half_period - PHASE_GAP - ron(vin) * c1,
+                       slew_up1, slew_down1, tau1);
   endtask
 
   // Second integrator, phase 2: C3 from v1 and the damping C4 from the output.
   //   (CB + C4) vo' = CB (q2 + a2') + C3 (a2' - v1 - vg + vcm) + C4 (a2' - vg + vcm)
   //                   + Cpar2 (a2' - a2),   q2' = vo' - a2'
   task automatic end_phase2();
-    real q_new, v_new, a_new, v_end, share, available;
+    real q_new, v_new, a_new;
     a_new = vg;
     repeat (4) begin
       v_new = (cb * (q2 + a_new) + c3 * (a_new - v1 - vg + vcm) + c4 * (a_new - vg + vcm)
@@ -304,13 +300,22 @@ module coquill_model (
       q_new = v_new - a_new;
       a_new = vg - ota_input(v_new);
     end
-    available = half_period - PHASE_GAP - ron(v1) * c3;
-    v_end = settle(vo, v_new, slew_up2, slew_down2, tau2, available);
-    share = (v_new == vo) ? 1.0 : (v_end - vo) / (v_new - vo);
-    q2 = q2 + share * (q_new - q2);
-    vo = at_rest(q2);
-    a2 = vo - q2;
+    keep_reached_share(vo, a2, q2, v_new, q_new, half_period - PHASE_GAP - ron(v1) * c3,
+                       slew_up2, slew_down2, tau2);
     vout_sampled = vo;
+  endtask
+
+  // The integrator keeps the share of its charge step that the output reached
+  // in the phase, and the output then rests on the held voltage.
+  task automatic keep_reached_share(inout real out, inout real a, inout real held, input real out_new,
+                                    input real held_new, input real available, input real slew_up,
+                                    input real slew_down, input real tau);
+    real reached, share;
+    reached = settle(out, out_new, slew_up, slew_down, tau, available);
+    share = (out_new == out) ? 1.0 : (reached - out) / (out_new - out);
+    held = held + share * (held_new - held);
+    out = at_rest(held);
+    a = out - held;
   endtask
 
   // PRESET
