@@ -128,7 +128,25 @@ filter's transfer function (``make noise``, note on the model). THD is
 measured on the model only, whose distortion comes from the block
 simulations' OTA transfer, slew rate and switch resistance.
 
-.. include:: noise.rst
+==============================  =====================  ====================================
+Figure                          Value                  Source
+==============================  =====================  ====================================
+output noise, 0 to 250 kHz      464 uV rms, estimate   ``make noise`` at tt_027C_1v80
+of which kT/C of the switches   84 uV rms              (note on the model, commit ad6abdc)
+of which ``vgnd``               315 uV rms
+THD, 1 Vpp at 1 kHz             results table          model, ``model_thd`` row
+alias of 490 to 510 kHz         no rejection beyond    ``make model-sweeps``
+                                the response at
+                                \|f - 500 kHz\|
+==============================  =====================  ====================================
+
+The noise is nearly six times the 80 uV that kT/C alone would give, and
+``vgnd`` is its largest part: in phase 1 the output is ``vgnd`` plus the
+voltage held on CB, so the noise of the ``vgnd`` divider and its mirrors
+reaches the output directly above the loop's bandwidth. The estimate holds
+the switches static in each phase and overstates ``vgnd`` above about
+3 MHz (note on the model). No row of the specification limits the noise. An
+input prefilter must remove signals within 10 kHz of the clock.
 
 Area
 ~~~~

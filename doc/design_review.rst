@@ -27,8 +27,9 @@ First review
      - RELEASE state in ``coquill_seq``, and a break-before-make delay in
        ``clkgen``: ``hv`` rises at least 10 ns after ``fol`` has fallen.
      - ``wake`` prints ``gap_follow_hold_ns`` at the switch gates at every
-       corner. The RTL testbench checks the order. The logic bench and the
-       planted logic fault are pending.
+       corner. The RTL testbench checks the order, and so does the logic bench
+       around the model, which catches the planted logic fault
+       (``early_release``: WAKE straight to RUN).
    * - R2
      - The loop bench had no DC operating point, so the margins described a
        railed amplifier.
@@ -56,7 +57,8 @@ First review
      - serious
      - The wake measurement interpolates log|error| between the last
        reading outside the 5 mV band and the first inside.
-     - ``tests/test_wake.py``. The agreement bench is pending.
+     - ``tests/test_wake.py``. The agreement bench reads the model's and the
+       transistors' wake with the same code.
    * - R6
      - The reference was removed while the macro still ran.
      - serious
@@ -171,7 +173,8 @@ Second review
      - ``en`` sets a latch that drives ``bias_en``, ``follow`` and the
        synchroniser, and only STOP clears it, so every wake that has
        started finishes in order.
-     - RTL testbench with short pulses. The logic bench is pending.
+     - RTL testbench with short pulses, and the logic bench (short ``en``
+       pulses, ``en`` falling in every state).
    * - S4
      - The stability rows are held on the schematic, while the requirement
        binds the extracted OTA.
