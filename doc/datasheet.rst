@@ -105,7 +105,9 @@ Characteristics
 
 Every row of the specification and of the project's own checks, with its
 limit and its result at each corner, is in the results table below, taken
-from one ``signoff run``. The OTA is the extraction of its Magic layout
+from the ``signoff run`` that ``.ci/run`` made of commit 6568d4a on a clean
+clone (2026-12-25), in which every row but the two ``release_follow`` rows
+was met. The OTA is the extraction of its Magic layout
 (capacitance only) in every transistor bench, and the other blocks are their
 schematics with junction areas and wire-load estimates. The wake and
 sequencer benches run the sequencer as the kit's cell transistors. Rows of
@@ -164,8 +166,9 @@ Plots
 
 .. image:: response.png
 
-The model's magnitude response with the ideal z-domain curve and the
-transistor gain at 10 kHz (``make model-sweeps``, ``scripts/plot_response.py``).
+The model's magnitude response at tt_027C_1v80 with the ideal z-domain curve
+(``make model-sweeps`` on commit ad6abdc) and the transistor gain at 10 kHz
+from the CI run (``scripts/plot_response.py``).
 
 .. image:: wake.png
 
@@ -186,7 +189,7 @@ the ``offset`` bench (``scripts/plot_offset.py``).
 
 .. image:: ota_layout.png
 
-The drawn OTA (``make ota-layout-plot``, ``scripts/plot_layout.py``).
+The drawn OTA (``make ota-layout-png``, ``scripts/plot_layout.py``).
 
 Each plot names the run that made it in its title.
 
