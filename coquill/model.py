@@ -47,27 +47,13 @@ def run_deck(directory, name, text):
 
 
 def read_table(path, columns):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames) by name. The
+    scale of a nested sweep restarts, so it need not rise."""
     try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read ({error})")
-    if len(lines) < 3:
-        raise ModelError(f"{path}: fewer than two rows")
-    header = [wake.vector_key(name) for name in lines[0]]
-    try:
-        data = np.array([[float(field) for field in line] for line in lines[1:]])
-    except ValueError:
-        raise ModelError(f"{path}: a field is not a number")
-    if data.shape[1] != len(header) or not np.isfinite(data).all():
-        raise ModelError(f"{path}: rows do not match the header, or a value is not finite")
-    table = {}
-    for name in columns:
-        key = wake.vector_key(name)
-        if key not in header:
-            raise ModelError(f"{path}: no vector {name}")
-        table[name] = data[:, header.index(key)]
-    return table
+        _, vectors = wake.read_wrdata(path, {name: name for name in columns}, scale_rises=False)
+    except wake.WakeError as error:
+        raise ModelError(str(error))
+    return vectors
 
 
 def measured(log, name):
@@ -88,19 +74,26 @@ set wr_singlescale
 set wr_vecnames
 """
 
+SUPPLY_ON = """vsup vdd 0 {vdd}
+von on 0 {vdd}
+vonb on_b 0 0
+"""
+
 # The chip's 10 uA reference and the bias block, on from the start
+BIAS_ON = SUPPLY_ON + """iref vdd ibias 10u
+xbias vdd 0 ibias ib1 ib2 vgnd on on_b il1 il2 bias
+"""
+
+
 def own_bias(name):
     """A bias block and its 10 uA reference for one OTA, as each OTA has its own line in the biquad."""
     return (f"iref_{name} vdd ibias_{name} 10u\n"
             f"xbias_{name} vdd 0 ibias_{name} ib1_{name} ib2_{name} vgnd_{name} on on_b il1_{name} il2_{name} bias")
 
 
-BIAS_ON = """vsup vdd 0 {vdd}
-von on 0 {vdd}
-vonb on_b 0 0
-iref vdd ibias 10u
-xbias vdd 0 ibias ib1 ib2 vgnd on on_b il1 il2 bias
-"""
+def main_switch(output, plate):
+    """The eight open transmission gates of an integrator's main reconnection."""
+    return "\n".join(f"xhm{index} {output} {plate} 0 vdd vdd 0 tgate" for index in range(8))
 
 
 # BLOCK SIMULATIONS
@@ -128,8 +121,7 @@ def capacitors(directory, header, netlist):
 
 def ota_transfer(directory, header, netlist, vdd):
     """Input (vp - vm) that holds the OTA's output at each level, in the output
-    OTA's load, and its input capacitance. A bench-only servo sets the
-    inverting input."""
+    OTA's load. A bench-only servo sets the inverting input."""
     low, high = 0.15, vdd - 0.15
     text = preamble("OTA DC transfer", header, netlist) + BIAS_ON + f"""
 xota vdd 0 vgnd inm out ib2 on on_b ota
@@ -156,8 +148,7 @@ wrdata transfer.dat v(out) vid
 def ota_speed(directory, header, netlist, vdd, loads):
     """Unity-gain frequency in each load (AC, servo through 1 GOhm) and the
     input capacitance."""
-    lines = [preamble("OTA unity-gain frequency and input capacitance", header, netlist),
-             "vsup vdd 0 {vdd}\nvon on 0 {vdd}\nvonb on_b 0 0"]
+    lines = [preamble("OTA unity-gain frequency and input capacitance", header, netlist), SUPPLY_ON]
     for name, load in loads.items():
         lines.append(f"""{own_bias(name)}
 xota_{name} vdd 0 vgnd_{name} inm_{name} out_{name} ib1_{name} on on_b ota
@@ -191,7 +182,7 @@ vac_{name} ac_{name} 0 dc 0 ac 1""")
 
 def ota_slew(directory, header, netlist, vdd, loads):
     """Slew rate up and down between vcm -/+ 0.35 V, in each load."""
-    lines = [preamble("OTA slew rate", header, netlist), "vsup vdd 0 {vdd}\nvon on 0 {vdd}\nvonb on_b 0 0"]
+    lines = [preamble("OTA slew rate", header, netlist), SUPPLY_ON]
     for name, load in loads.items():
         lines.append(f"""{own_bias(name)}
 xslew_{name} vdd 0 vgnd_{name} sm_{name} sout_{name} ib1_{name} on on_b ota
@@ -315,9 +306,8 @@ wrdata ron.dat v(a) ron
 def plate_capacitance(directory, header, netlist, vdd):
     """Capacitance of an output plate with the main switch (eight
     transmission gates) open and the limiter on, from its admittance."""
-    gates = "\n".join(f"xhm{index} out p 0 vdd vdd 0 tgate" for index in range(8))
     text = preamble("Output plate capacitance", header, netlist) + BIAS_ON + f"""
-{gates}
+{main_switch("out", "p")}
 xlim p out il2 ib2 on on_b vdd 0 limiter
 xota vdd 0 vgnd fol fol ib2 on on_b ota
 cfol fol 0 {LOAD_F}
@@ -342,9 +332,8 @@ def release_block(directory, header, netlist, vdd, vgnd, wires):
     follower opens, the virtual-ground switch closes and the limiter
     reconnects the plate. From the plate's first dip come the capacitance
     that the limiter's current sees and the share of a plate step that
-    reaches the virtual ground."""
+    reaches the virtual ground, and from the output's rise its slope."""
     held = vdd / 2 + 0.5 - vgnd
-    gates = "\n".join(f"xhm{index} vout cb_b 0 vdd vdd 0 tgate" for index in range(8))
     text = preamble("Output integrator through RELEASE", header, netlist) + BIAS_ON + f"""
 xota vdd 0 vgnd a2 vout ib2 on on_b ota
 cload vout 0 {LOAD_F}
@@ -353,7 +342,7 @@ xhv cb_t a2 hv hv_b 0 holdswitch
 vplate_meas cb_b plate_l 0
 xlim plate_l vout il2 ib2 hl hl_b vdd 0 limiter
 xfol vout a2 fol fol_b vdd 0 tgate
-{gates}
+{main_switch("vout", "cb_b")}
 cwire_plate cb_b 0 {wires["cb_b"]}
 cwire_a a2 0 {wires["a2"]}
 cwire_out vout 0 {wires["vout"]}
@@ -511,10 +500,15 @@ def sine_figures(directory, binary, params_path, freq_hz, amplitude, cycles, set
     return read_readings(record)
 
 
-def model_wake(directory, binary, params_path, offset, name, vdd=1.8):
-    record = run_model(directory, binary, params_path, f"{name}.dat", "+wake", f"+offset={offset}", vdd=vdd)
+def wake_figures(record):
+    """The wake bench's figures of a record of vout, en and clk."""
     time, vectors = wake.read_wrdata(record, {"vout": "v(vout)", "en": "v(en)", "clk": "v(clk)"})
     return wake.measure(time, vectors["vout"], vectors["en"], vectors["clk"])
+
+
+def model_wake(directory, binary, params_path, offset, name, vdd=1.8):
+    return wake_figures(run_model(directory, binary, params_path, f"{name}.dat", "+wake",
+                                  f"+offset={offset}", vdd=vdd))
 
 
 # BENCHES
@@ -529,12 +523,16 @@ def environment():
             float(os.environ["SIGNOFF_VDD"]))
 
 
-def model_bench(directory, header, netlist, vdd):
+def prepare_model(directory, header, netlist, vdd):
+    """The parameter file from this corner's block simulations, and the compiled model."""
     params, tables = characterise(directory, header, netlist, vdd)
     params_path = directory / "model_params.txt"
     write_params(params_path, params, tables)
-    binary = compile_model(directory)
+    return compile_model(directory), params_path
 
+
+def model_bench(directory, header, netlist, vdd):
+    binary, params_path = prepare_model(directory, header, netlist, vdd)
     time, vin, vout = sine_figures(directory, binary, params_path, 10e3, 0.2, 10, 300.0, "gain_10k", vdd)
     gain = spectrum.gain_db(time, vin, vout, 10e3)
     _, _, vout = sine_figures(directory, binary, params_path, 1e3, 0.5, 2, 300.0, "thd_1k", vdd)
@@ -544,10 +542,7 @@ def model_bench(directory, header, netlist, vdd):
 
 
 def agreement_bench(directory, header, netlist, vdd):
-    params, tables = characterise(directory, header, netlist, vdd)
-    params_path = directory / "model_params.txt"
-    write_params(params_path, params, tables)
-    binary = compile_model(directory)
+    binary, params_path = prepare_model(directory, header, netlist, vdd)
     model = model_wake(directory, binary, params_path, 0.5, "wake_model", vdd)
 
     # The transistor wake: the wake bench's deck, rerun at the same corner
@@ -555,9 +550,7 @@ def agreement_bench(directory, header, netlist, vdd):
             f".param vin_offset=0.5\n.control\nset datfile = wake_transistor.dat\n.endc\n"
             f".include {ROOT / 'benches/wake_macro.sp'}\n.end\n")
     run_deck(directory, "wake_transistor", deck)
-    time, vectors = wake.read_wrdata(directory / "wake_transistor.dat",
-                                     {"vout": "v(vout)", "en": "v(en)", "clk": "v(clk)"})
-    transistor = wake.measure(time, vectors["vout"], vectors["en"], vectors["clk"])
+    transistor = wake_figures(directory / "wake_transistor.dat")
     if not transistor["settled"]:
         print("agreement: the transistor output never settled, so its wake_us is the record's length",
               file=sys.stderr)

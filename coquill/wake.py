@@ -32,7 +32,12 @@ def is_number(text):
     return True
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale_rises=True):
+    """The scale (first column) and the named vectors, any column by name.
+
+    A transient's scale must not run backwards. With scale_rises=False the
+    scale may restart, as that of a nested DC sweep does.
+    """
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -59,11 +64,11 @@ def read_wrdata(path, names):
     if not np.isfinite(data).all():
         raise WakeError(f"{path}: a value is not finite")
     time = data[:, 0]
-    if (np.diff(time) < 0).any():
+    if scale_rises and (np.diff(time) < 0).any():
         raise WakeError(f"{path}: time runs backwards")
 
     columns = {}
-    for index, name in enumerate(header[1:], 1):
+    for index, name in enumerate(header):
         key = vector_key(name)
         if key in columns:
             raise WakeError(f"{path}: vector {name} appears twice")

@@ -96,7 +96,6 @@ module coquill_model (
   function automatic real limiter(input real plate, input real drop);
     int i, j;
     real low, high, share;
-    if (limiter_plates == 0) return drop / 10e6;
     for (j = 1; j < limiter_drops - 1; j++)
       if (drop < limiter_drop[j]) break;
     for (i = 1; i < limiter_plates - 1; i++)
@@ -110,8 +109,6 @@ module coquill_model (
   endfunction
 
   // SETTLING
-  // Output reached in `available` seconds by an OTA that slews at `slew` while
-  // its error exceeds slew * tau, and settles with tau below that.
   // Output reached in `available` seconds by an OTA that slews while its
   // error exceeds slew * tau, and settles with tau below that.
   function automatic real settle(input real start, input real target, input real slew_up,
