@@ -31,8 +31,10 @@ Pin        Dir    Function
 vdd, vss   in     supply, 1.62 V to 1.98 V
 vin        in     input, vcm ± 0.5 V
 vout       out    output, vcm ± 0.5 V, 10 pF load
-vcm        in     mid-supply reference, valid in power-down too; it
-                  carries at most 10 uA
+vcm        in     mid-supply reference, valid in power-down too. It
+                  carries at most 10 uA outside RUN. In RUN the
+                  switched capacitors draw a charge pulse from it at
+                  every phase.
 ibias      in     10 uA reference current, sunk by the macro while
                   ``bias_on`` is 1 and disconnected in power-down
 bias_on    out    1 while the macro needs ``ibias``
@@ -88,8 +90,9 @@ RUN          3 T       the main switches close, the first phase is phase 2
 
 In the wake bench ``en`` rises 0.9 us before a rising edge, and the output is
 within 5 mV of its value before power-down 4.9 to 7.1 us after ``en`` (results
-table). The first reading inside the band is the one a period after RUN
-entry.
+table). With ``en`` just after a rising edge the wake takes up to 1.1 us
+longer and fails the 8 us design target above mid-supply. The first reading
+inside the band is the one a period after RUN entry.
 
 If ``en`` fell before ``ready`` had risen once after CLEAR, ``ready`` waits
 the 80 periods again on the next wake, because the held state never settled.
@@ -117,6 +120,12 @@ simulations at the same corner (note on the model).
 Design targets against the results:
 
 .. include:: targets.rst
+
+The wake-up target is met with ``en`` 0.9 us before a rising ``clk`` edge
+at the three sign-off corners. With ``en`` just after a rising edge the
+sequence starts almost 1.1 us later, and the wake above mid-supply misses
+the target at all three. The wake bench has not been run at the corner
+crossings of the operating range (note on corner crossings).
 
 .. include:: results.rst
 

@@ -5,7 +5,9 @@ is a 10 kHz Butterworth biquad clocked at 500 kHz that drives the 10 pF input
 of a SAR ADC directly. Between conversions it is powered down with its
 integrator charge held, so that only the two OTAs have to recover, and it
 wakes to an output within 5 mV of its value before power-down in 5.1 to
-7.1 us at the three corners, both input signs.
+7.1 us at the three corners, both input signs, with `en` raised 0.9 us
+before a rising edge of `clk`. Raised just after a rising edge, `en` waits up
+to 1.1 us longer.
 
 ```
             vcm ──────────────┬──────────────────────────┐
@@ -62,7 +64,7 @@ the datasheet's results table.
 | model's wake-up time, input vcm + 0.5 V (us) | | 6.34 | 6.55 | 6.48 |
 | model's wake-up time error (%) | 20 | 9.8 | 7.4 | 7.7 |
 | THD on the model, 1 Vpp at 1 kHz (dBc) | -60, stretch | -146.4 | -146.5 | -145.4 |
-| peak current of the vcm pin (uA) | 10 | 7.0 | 6.5 | 6.8 |
+| peak current of the vcm pin outside RUN (uA) | 10 | 7.0 | 6.5 | 6.8 |
 | lowest virtual ground through RELEASE and RUN entry (V) | 0.1 | 0.177 | 0.189 | 0.148 |
 | held voltage moved across power-down, worst integrator (mV) | 1 | 0.13 | 0.31 | 0.57 |
 | output to plate at the end of RELEASE (mV) | 5 | 40.3 | 81.2 | 15.6 |
