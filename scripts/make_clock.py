@@ -1,15 +1,18 @@
 import argparse
 
 # The kit flip-flops switch a few nanoseconds into each 5 ns clock ramp. ngspice
-# needs steps of about 100 ps there, or it steps across the race between their
-# master and slave latches and a flip-flop takes its input on the wrong edge or
-# loses its state. Every point below lies on the straight ramp, so the waveform
-# is unchanged and each point is a breakpoint that bounds the step.
+# needs steps of at most about 100 ps there, or it steps across the race between
+# their master and slave latches and a flip-flop takes its input on the wrong
+# edge or loses its state. Every point below lies on the straight ramp, so the
+# waveform is unchanged and each point is a breakpoint. After a breakpoint
+# ngspice restarts at a tenth of the gap to the next one and at most doubles each
+# step, so a gap takes four steps, the longest 0.44 of the gap (88 ps here).
+# Closer points only add steps: at 0.1 ns they took about 120 of each edge.
 PERIOD_NS = 2000.0
 EDGE_NS = 5.0
 DENSE_FROM_NS = 2.0
-DENSE_TO_NS = 4.5
-SPACING_NS = 0.1
+DENSE_TO_NS = 4.6
+SPACING_NS = 0.2
 
 
 def ramp(start, rising):
