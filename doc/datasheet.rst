@@ -89,7 +89,7 @@ RUN          3 T       the main switches close, the first phase is phase 2
 ===========  ========  =======================================================
 
 In the wake bench ``en`` rises 0.9 us before a rising edge, and the output is
-within 5 mV of its value before power-down 4.9 to 7.1 us after ``en`` (results
+within 5 mV of its value before power-down 4.7 to 7.1 us after ``en`` (results
 table). With ``en`` just after a rising edge the wake takes up to 1.1 us
 longer and fails the 8 us design target above mid-supply. The first reading
 inside the band is the one a period after RUN entry.
@@ -108,8 +108,8 @@ Characteristics
 
 Every row of the specification and of the project's own checks, with its
 limit and its result at each corner, is in the results table below, taken
-from the ``signoff run`` that ``.ci/run`` made of commit 6568d4a on a clean
-clone (2026-12-25), in which every row but the two ``release_follow`` rows
+from the ``signoff run`` that ``.ci/run`` made of commit 9eeeb2c on a clean
+clone (2026-12-27), in which every row but the two ``release_follow`` rows
 was met. The OTA is the extraction of its Magic layout
 (capacitance only) in every transistor bench, and the other blocks are their
 schematics with junction areas and wire-load estimates. The wake and

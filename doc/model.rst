@@ -116,9 +116,9 @@ In development runs of ``signoff sim`` with the schematic OTA (input 0.5 V
 above mid-supply), the model's wake-up times were 6.34, 6.55 and 6.46 us
 against the transistors' 7.10, 6.93 and 6.46 us at tt_027C_1v80,
 ss_n40C_1v62 and ff_125C_1v98: errors of 10.8, 5.5 and 0.0 %. The row's
-limit is 20 % and the design target 5 %. In the CI run of commit 6568d4a,
-with the extracted OTA, the model read 6.34, 6.55 and 6.48 us against 7.03,
-7.07 and 7.02 us: errors of 9.8, 7.4 and 7.7 %, met against the limit and
+limit is 20 % and the design target 5 %. In the CI run of commit 9eeeb2c,
+with the extracted OTA, the model read 6.34, 6.55 and 6.48 us against 7.00,
+7.03 and 7.10 us: errors of 9.4, 6.8 and 8.7 %, met against the limit and
 missed against the target at every corner.
 
 The model's distortion comes only from what the block simulations measure:

@@ -51,4 +51,13 @@ figures moved by the step pattern: the wake time went from 7.03 to 7.00 us,
 the peak current of the vcm pin from 7.0 to 6.8 uA and the distance of an
 output from its plate at the end of RELEASE from 25.1 to 24.5 mV. The sequence
 bench gave no order error and its first ready exactly 80 periods after RUN
-entry. The other corners ran only in the whole sign-off.
+entry.
+
+In the ``.ci/run`` of 9eeeb2c on 8 cores every wake and sequence row held at
+the three corners (datasheet's results table), and the wake runs took 1,383
+to 1,466 s of ngspice each, with every core busy. The whole run took 52 min
+46 s and 22,994 CPU-s, over the budget of 30 minutes and 12,000 CPU-s. It was
+not run on two cores. Its CPU time is more than two cores give in 120
+minutes (14,400 s), so on a two-core machine of this speed the sign-off is
+likely to outlast the CI's limit, even though a run takes less CPU time
+with fewer cores busy.

@@ -4,7 +4,7 @@ Coquill is a switched-capacitor low-pass filter macro for SKY130 at 1.8 V. It
 is a 10 kHz Butterworth biquad clocked at 500 kHz that drives the 10 pF input
 of a SAR ADC directly. Between conversions it is powered down with its
 integrator charge held, so that only the two OTAs have to recover, and it
-wakes to an output within 5 mV of its value before power-down in 5.1 to
+wakes to an output within 5 mV of its value before power-down in 4.7 to
 7.1 us at the three corners, both input signs, with `en` raised 0.9 us
 before a rising edge of `clk`. Raised just after a rising edge, `en` waits up
 to 1.1 us longer.
@@ -31,8 +31,8 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list of open items in `signoff/pending`, which `.ci/run`
 prints.
 
-In the `.ci/run` of commit 6568d4a on a clean clone with an empty HOME
-(2026-12-25), `signoff/ota.toml` ended SIGNOFF PASS and `signoff/coquill.toml`
+In the `.ci/run` of commit 9eeeb2c on a clean clone with an empty HOME
+(2026-12-27), `signoff/ota.toml` ended SIGNOFF PASS and `signoff/coquill.toml`
 SIGNOFF OPEN, with 48 of its 50 rows met. The two open rows are
 `release_follow_above` and `release_follow_below`, listed out of reach with
 three recorded attempts (`doc/attempts/`). All four planted faults were
@@ -58,16 +58,16 @@ the datasheet's results table.
 | gain margin, integrators 1 / 2 (dB) | 8 | 26.9 / 19.7 | 25.3 / 18.4 | 25.8 / 17.8 |
 | phase margin, followers 1 / 2 (deg) | 50 | 80.3 / 71.7 | 83.9 / 75.4 | 74.8 / 65.1 |
 | gain margin, followers 1 / 2 (dB) | 8 | 26.3 / 16.3 | 25.7 / 16.4 | 24.9 / 14.7 |
-| power-down current (uA) | 2 at ff | | | 0.221 |
-| wake-up time, input vcm + 0.5 V (us) | 20 | 7.03 | 7.07 | 7.02 |
-| wake-up time, input vcm - 0.5 V (us) | 20 | 5.08 | 5.26 | 5.96 |
+| power-down current (uA) | 2 at ff | | | 0.222 |
+| wake-up time, input vcm + 0.5 V (us) | 20 | 7.00 | 7.03 | 7.10 |
+| wake-up time, input vcm - 0.5 V (us) | 20 | 4.66 | 5.17 | 6.14 |
 | model's wake-up time, input vcm + 0.5 V (us) | | 6.34 | 6.55 | 6.48 |
-| model's wake-up time error (%) | 20 | 9.8 | 7.4 | 7.7 |
+| model's wake-up time error (%) | 20 | 9.4 | 6.8 | 8.7 |
 | THD on the model, 1 Vpp at 1 kHz (dBc) | -60, stretch | -146.4 | -146.5 | -145.4 |
-| peak current of the vcm pin outside RUN (uA) | 10 | 7.0 | 6.5 | 6.8 |
-| lowest virtual ground through RELEASE and RUN entry (V) | 0.1 | 0.177 | 0.189 | 0.148 |
-| held voltage moved across power-down, worst integrator (mV) | 1 | 0.13 | 0.31 | 0.57 |
-| output to plate at the end of RELEASE (mV) | 5 | 40.3 | 81.2 | 15.6 |
+| peak current of the vcm pin outside RUN (uA) | 10 | 6.8 | 6.6 | 6.8 |
+| lowest virtual ground through RELEASE and RUN entry (V) | 0.1 | 0.175 | 0.193 | 0.148 |
+| held voltage moved across power-down, worst integrator (mV) | 1 | 0.22 | 0.09 | 0.78 |
+| output to plate at the end of RELEASE (mV) | 5 | 38.2 | 87.4 | 16.4 |
 | output offset sigma, 30 samples (mV) | 5 at tt | 2.59 | | |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | sequencer in the stock flow: DRC / antenna violations | 0 / 0 | 0 / 0 | | |
@@ -75,13 +75,13 @@ the datasheet's results table.
 
 Every locked row is met at every corner it names. The reconnection rows are
 the worst of both input signs. One project row is missed: at the end of the
-single RELEASE period an output is still up to 81 mV from its plate (ss,
+single RELEASE period an output is still up to 87 mV from its plate (ss,
 above mid-supply), because the limiter that keeps the virtual ground 0.15 V
 clear of ground has about 0.2 MOhm near zero drop and the second
 integrator's RELEASE loop rings. The main switches close on that gap while
 the loop holds the virtual ground, and the held charge moves by at most
-0.57 mV. Against the design targets, the offset sigma (2.59 mV against 2.5)
-and the model's agreement (7.4 to 9.8 % against 5 %) are missed; the model's
+0.78 mV. Against the design targets, the offset sigma (2.59 mV against 2.5)
+and the model's agreement (6.8 to 9.4 % against 5 %) are missed; the model's
 RELEASE ringing is more damped than the transistors' (note on the model).
 The planted faults are caught: Cc joined to the stage-2 output by
 `pm_integrator2`, the damping capacitor doubled by `model_gain_10k`
@@ -91,20 +91,22 @@ crossed drains of the drawn pair by LVS. The estimated output noise is
 
 ![wake after power-down, transistors and model](doc/wake.png)
 
-The run took 23 min 16 s on 8 cores and 9,254 CPU-s in all, against the
+The run took 52 min 46 s on 8 cores and 22,994 CPU-s in all, over the
 budget of 30 minutes and 12,000 CPU-s. Every ngspice run uses one thread.
-ngspice time of each deck bench, from its run logs (with one thread, about
-its CPU time):
+Each run was slower with every core busy than alone: a wake run at tt took
+1,393 s against 1,149 s alone, and an offset sample up to 190 s against
+about 53 s (note on the wake benches' time-outs). ngspice time of each deck
+bench, from its run logs (with one thread, about its CPU time):
 
 | Bench | Runs | Seconds in all | Longest run (s) |
 |---|---|---|---|
-| wake | 3 | 1,745 | 603 |
-| wake_below | 3 | 1,783 | 626 |
-| agreement, transistor part | 3 | 1,767 | 617 |
-| offset | 30 | 1,414 | 51 |
-| sequence | 3 | 1,050 | 362 |
-| filter | 3 | 490 | 183 |
-| model, flow, logic, loop, kick, ota_loop | | not printed by the decks; the flow took about 120 CPU-s in development | |
+| wake | 3 | 4,276 | 1,480 |
+| wake_below | 3 | 4,395 | 1,489 |
+| agreement, transistor part | 3 | 4,109 | 1,508 |
+| offset | 30 | 4,848 | 190 |
+| sequence | 3 | 2,200 | 770 |
+| filter | 3 | 1,760 | 652 |
+| model, flow, logic, loop, kick, ota_loop | | not printed by the decks | |
 
 ## Blocks
 
