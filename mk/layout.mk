@@ -38,5 +38,6 @@ build/xschem/sub/%.spice: xschem/%.sch xschem/xschemrc
 ota-layout-png: $(OTA_LAYOUT)
 	$(PYTHON_EXE) scripts/plot_layout.py $(OTA_LAYOUT) doc/ota_layout.png --cell ota
 
-# The OTA's own sign-off reads the layout
+# The OTA's own sign-off and the typical filter run simulate the layout
 signoff: ota-layout ota-loop-blocks
+filter-typical: ota-layout

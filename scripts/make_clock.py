@@ -1,13 +1,14 @@
 import argparse
 
 # The kit flip-flops switch a few nanoseconds into each 5 ns clock ramp. ngspice
-# needs steps of at most about 100 ps there, or it steps across the race between
-# their master and slave latches and a flip-flop takes its input on the wrong
-# edge or loses its state. Every point below lies on the straight ramp, so the
-# waveform is unchanged and each point is a breakpoint. After a breakpoint
-# ngspice restarts at a tenth of the gap to the next one and at most doubles each
-# step, so a gap takes four steps, the longest 0.44 of the gap (88 ps here).
-# Closer points only add steps: at 0.1 ns they took about 120 of each edge.
+# needs steps of about 100 ps there, or it steps across the race between their
+# master and slave latches and a flip-flop takes its input on the wrong edge or
+# loses its state. Every point below lies on the straight ramp, so the waveform
+# is unchanged and each point is a breakpoint. After a breakpoint ngspice
+# restarts at a tenth of the gap or less and at most doubles each step, so a
+# gap takes four or five steps. In the first 6 us of the wake deck at tt the
+# longest step between these points was 107 ps, and the dense part took about
+# 60 points an edge. Points 0.1 ns apart gave 53 ps and about 115 points.
 PERIOD_NS = 2000.0
 EDGE_NS = 5.0
 DENSE_FROM_NS = 2.0

@@ -44,8 +44,9 @@ both wake runs were upset after the wake.
 
 The bench clock became a piecewise-linear 5 ns ramp whose points lie on the
 straight line, written by ``scripts/make_clock.py`` into
-``benches/clock.inc``. Each point is a breakpoint, so ngspice steps at most
-100 ps through the part of each edge where the flip-flops switch. The filter
+``benches/clock.inc``. Each point is a breakpoint, so ngspice takes steps of
+about 100 ps or less through the part of each edge where the flip-flops
+switch (note on the wake benches' time-outs for the spacing now used). The filter
 bench prints ``clk_en_min`` from 10 us to its end, which stays at the supply
 when the state register stays in RUN, and ``t_ready_us``, which is 168 us
 when the ready counter after CLEAR ran right.

@@ -27,9 +27,10 @@ Fix
 ---
 
 ``scripts/make_clock.py`` now spaces the points 0.2 ns apart, from 2.0 to
-4.6 ns of each edge. The longest step in the dense part is 88 ps, so the steps
-still stay under 100 ps where the flip-flops switch. An edge now takes about
-80 points. ``patience = 3`` in ``signoff/coquill.toml`` triples every
+4.6 ns of each edge. In the first 6 us of the wake deck at tt the longest step
+in the dense part was 107 ps, against 53 ps with the old points, and an edge
+took about 80 points. The flip-flops kept their sequence with these steps in
+the wake and sequence benches at all three corners (below). ``patience = 3`` in ``signoff/coquill.toml`` triples every
 time-out.
 
 One run of each bench at tt_027C_1v80, alone on this machine (``signoff sim

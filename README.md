@@ -91,11 +91,12 @@ crossed drains of the drawn pair by LVS. The estimated output noise is
 
 ![wake after power-down, transistors and model](doc/wake.png)
 
-The run took 52 min 46 s on 8 cores and 22,994 CPU-s in all, over the
-budget of 30 minutes and 12,000 CPU-s. Every ngspice run uses one thread.
-Each run was slower with every core busy than alone: a wake run at tt took
-1,393 s against 1,149 s alone, and an offset sample up to 190 s, where one
-took 53 s alone in an earlier run (note on the wake benches' time-outs).
+The run took 52 min 46 s on 8 cores and 22,994 CPU-s in all (user time of
+`.ci/run`), over the budget of 30 minutes and 12,000 CPU-s. Every ngspice
+run uses one thread. Each run was slower with every core busy than alone:
+a wake run at tt took 1,393 s against 1,149 s alone, and an offset sample
+up to 190 s, where one took 53 s alone in an earlier run (note on the wake
+benches' time-outs).
 ngspice time of each deck bench, from its run logs (with one thread, about
 its CPU time):
 
